@@ -1,0 +1,59 @@
+achrun enc: noise of the front end at the hold node, over its charge gain, 10 pF strip with 0.2 nA
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/achrun_bias.spice
+.include ../cells/achrun_ref.spice
+.include ../cells/achrun_csa.spice
+.include ../cells/achrun_feedback.spice
+.include ../cells/achrun_shaper.spice
+.include ../cells/achrun_sh.spice
+.include ../cells/achrun_rundown.spice
+.include ../cells/achrun_comp.spice
+.include strip.spice
+.include frontend.spice
+
+.param vdd=1.2 qin=4f tq=2u
+
+vdd vdd 0 {vdd}
+xstrip in sig 0 strip
+iq sig 0 dc 0 ac 1 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+
+* tracking, sink off
+vtrk trk 0 dc {vdd}
+vrden rden 0 dc 0
+
+* carry tq and qin into the control section
+vtq ptq 0 dc {tq}
+vqin pqin 0 dc {qin}
+
+.nodeset v(in)=0.82 v(xfb.filt)=0.97
+
+.control
+save v(hold) v(ptq) v(pqin) @d.xstrip.dleak[id]
+
+op
+let strip_current_na = -@d.xstrip.dleak[id] * 1e9
+echo "strip_current_na = $&strip_current_na"
+
+* charge gain at the peak, from a small pulse
+tran 5n 6u 0 20n
+let tq = v(ptq)[0]
+let electrons = v(pqin)[0] / 1.602177e-19
+meas tran base find v(hold) at={tq-50n}
+meas tran peak max v(hold) from={tq} to={tq+3u}
+let gain_uv_per_e = (peak - base) / electrons * 1e6
+echo "gain_uv_per_e = $&gain_uv_per_e"
+set gain = "$&gain_uv_per_e"
+
+* integrated output noise; the sparse solver, since KLU breaks .noise
+delete all
+noise v(hold) iq dec 20 100 200meg
+setplot noise2
+let noise_uv = onoise_total * 1e6
+echo "noise_uv = $&noise_uv"
+let enc_e = noise_uv / $gain
+echo "enc_e = $&enc_e"
+.endc
+.end

@@ -1,0 +1,65 @@
+achrun spacing: a 16 fC event, then 0 fC and 8 fC each at the minimum event spacing
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/achrun_bias.spice
+.include ../cells/achrun_ref.spice
+.include ../cells/achrun_csa.spice
+.include ../cells/achrun_feedback.spice
+.include ../cells/achrun_shaper.spice
+.include ../cells/achrun_sh.spice
+.include ../cells/achrun_rundown.spice
+.include ../cells/achrun_comp.spice
+.include ../cells/achrun_channel.spice
+.include ctrl_cosim.spice
+.include strip.spice
+.include channel.spice
+
+.param vdd=1.2 qin=16f tq=1.01u spacing=10u tperiod={spacing}
+
+* Three events, each with its trigger: 16 fC at tq (channel.spice's charge), 0 fC at tq + spacing
+* and 8 fC at tq + 2 spacing.
+iq8 sig 0 pwl(0 0 {tq+2*spacing} 0 {tq+2*spacing+1n} {8f/20n} {tq+2*spacing+21n} {8f/20n} {tq+2*spacing+22n} 0)
+vspacing pspacing 0 dc {spacing}
+
+* A looser relative tolerance halves the run's CPU time; at tt it gave the same five codes as
+* the project's 1e-4.
+.option reltol=1e-3
+
+.control
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) v(vdda) v(ptq) v(pspacing) v(xchan.sh_out)
+tran 1n 26.6u 0 5n
+let tq = v(ptq)[0]
+let gap = v(pspacing)[0]
+let half = v(vdda)[0] / 2
+
+* the tail of the 16 fC event at the second event's hold instant and at the third's trigger, in
+* nominal steps of 400 nA x 25 ns / 4 pF
+let lsb = 2.5e-3
+meas tran base find v(xchan.sh_out) at={tq-10n}
+meas tran at_second find v(xchan.sh_out) at={tq+gap+0.9625u}
+meas tran at_third find v(xchan.sh_out) at={tq+2*gap-10n}
+let tail_first_lsb = (at_second - base) / lsb
+let tail_second_lsb = (at_third - base) / lsb
+echo "tail_first_lsb = $&tail_first_lsb"
+echo "tail_second_lsb = $&tail_second_lsb"
+
+* codes, read before the next trigger clears them
+let read = vector(3)
+let read[0] = tq + 8.6u
+let read[1] = tq + gap + 3u
+let read[2] = tq + 2 * gap + 5.4u
+foreach event 0 1 2
+  let tread = read[$event]
+  let code = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7
+    meas tran level find v(code{$bit}) at=tread
+    let code = code + weight * (level gt half)
+    let weight = weight * 2
+  end
+  echo "code_event{$event} = $&code"
+end
+.endc
+.end

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the specification and
+working concrete cases through it: headroom, range, stability and start-up at the worst corner,
+the logic's sequence, the budgets and the CPU time of the longest run. Each fault found had to
+come with the case that shows it. A second reading of the plan added S1 and S2. The table keeps
+the result; where a covering run is not built yet, the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - The shaper is non-inverting, so its PMOS pair carries the CR output as common mode. With a
+       small Cf the 16 fC step lifted the pair's inputs above their ceiling at ss, 1.08 V, 0 C,
+       and the large codes clipped.
+     - high
+     - Cf = 250 fF keeps the step to 64 mV; the pair runs in weak inversion with its wells on
+       its common source.
+     - transfer at ss_0c and ss_70c; peaking prints shaper_tail_margin_mv, the pair tail's Vds
+       less its Vdsat at 16 fC
+   * - R2
+     - Taking G/e as the peak put it at 0.53 to 0.6 us at ff_70c, so a fixed sample instant fell
+       on the falling edge, 6 to 12% low and dependent on the trigger's phase.
+     - high
+     - The peak of e^-x (1 + (G-1) x) is at x = (G-2)/(G-1); the hold delay (39 to 40 clocks) is
+       set from the peak measured at the hold node.
+     - peaking_time at every corner; peaking prints tpeak_us and held_vs_peak_pct (within 2.5%)
+   * - R3
+     - A strip diode set for 0.2 nA at 27 C follows ngspice's temperature law to 65 nA at 70 C,
+       which the reset cannot take, and to 2 pA at 0 C.
+     - high
+     - The strip's diode runs at a pinned 27 C in bench/strip.spice.
+     - tests/test_strip.py (0.2 nA within 5% at 0, 27 and 70 C); enc prints strip_current_na
+   * - R4
+     - Gate tunnelling at ff, 1.32 V, 70 C through an on-state dummy or a large comparator gate
+       on the hold node exceeds the droop limit.
+     - high
+     - No gate that is on during the hold sits on the hold node; the comparator's hold-side
+       gate is 4 um^2; I_rd and C_hold are 400 nA and 4 pF.
+     - hold_droop at ff_70c; droop prints hold_current_low_pa
+   * - R5
+     - With a small Cf, a reset slow enough for the shaping cannot take 0.2 nA without a large
+       baseline shift, and a low tail at a corner saturates the CSA.
+     - medium
+     - Cf = 250 fF with a Krummenacher tail of about 1.5 nA; its reset tail is cancelled by a 12x
+       replica of the reset current into the shaper's input (the pole-zero network).
+     - peaking prints tau_f_us and csa_shift_mv; event_spacing
+   * - R6
+     - The pedestal sigma budget, judged over 20 seeds, left out the sink mirror, and the shaper
+       gain multiplies the amplifier's offset.
+     - medium
+     - A slow baseline holder removes the amplifier's offset, so only the holder's own reaches
+       the pedestal.
+     - lv_pedestal_sigma at ss_0c and ss_70c; the 200-sample run is not built yet
+   * - R7
+     - At ss, 1.08 V, 0 C both halves of the CMOS switch are near threshold mid-range, and a
+       sample on a slope lags by a level-dependent amount.
+     - medium
+     - The sample is taken at the peak, and the switch is sized for R_on C_hold under 25 ns from
+       0.3 to 0.85 V.
+     - droop prints ron_max_kohm and ron_tau_ns; transfer at ss_0c
+   * - R8
+     - The sub-nA reset makes power-up take milliseconds, so a whole-channel deck rests on its
+       operating point; a failed one silently becomes a transient one and saturates the CSA.
+     - medium
+     - Whole-channel decks hold rst_n low from t = 0, give nodesets for the CSA input and the
+       reset's filter node, and void the run when the CSA baseline at the first trigger is more
+       than 20 mV from vref_csa.
+     - transfer and convert8 print the CSA baseline; the over-range recovery run is not built
+       yet
+   * - S1
+     - vref_sh is only 1 uA through 50 kohm, so a shaper that returns R1 and R3 to it moves it
+       with about half of the signal, which cuts the gain at the sample and moves the peak.
+     - high
+     - R1 and R3 return to a unity-gain buffer of vref_sh inside the shaper (1 uA tail, 4 uA
+       output); the holder keeps the unbuffered node as its reference, and its pair's wells sit
+       on vdd so that the output pulse does not couple into it. The peaking, enc and pedestal
+       benches include achrun_ref.
+     - vref_sh_quiet (project row): movement of vref_sh during a 16 fC pulse, after its first
+       300 ns
+   * - S2
+     - The CSA's reset decays with tau_f of about 20 us, which the CR differentiates into an
+       undershoot of tens of millivolts that outlasts a conversion, so the next event reads 14 to
+       18 codes low.
+     - high
+     - The pole-zero network is unconditional (the 12x reset replica). The minimum event spacing
+       is 10 us, set by the shaper's own tail and the holder's response to the pulse.
+     - event_spacing (project row): 16 fC, then 0 fC and 8 fC each 10 us later; transfer
+       converts its five charges 10 us apart

@@ -1,0 +1,165 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was changed. They are in the order met, and every
+figure comes from schematic simulations.
+
+Charge amplifier and reset
+--------------------------
+
+Bias left floating
+   The first CSA netlist never connected its ib port to the reference diode, and its cascode
+   bias diodes had no current source, so the operating point put the output at the supply. The
+   port now feeds the diode, and a PMOS mirror feeds the cascode bias diode.
+
+Fold sink at 200 uA
+   The fold sink was 40 times its reference diode instead of 16, and the CSA drew 170 uA. The
+   diode was resized to a sixteenth of the sink.
+
+Replica out of saturation
+   The pole-zero replica first sank its current straight from the shaper input, which sits at
+   0.35 V, while the replica pair's sources sat near 0.29 V, so its drain had 60 mV. The replica
+   now sources its current through PMOS mirrors and a fixed NMOS sink, and its pair drains into
+   nodes near the CSA input's 0.84 V.
+
+Low open-loop gain
+   The kit's low-voltage NMOS have an Early voltage of only 2 to 3 V, even at L = 4 um, so the
+   folded cascode gives about 60 dB and the charge gain is 4 to 5% low with 10 pF. A first
+   output baseline of 0.40 V also left the cascode 50 mV above its saturation voltage. vref_csa
+   was raised to 0.43 V (a longer diode in achrun_bias) and the gain loss is accepted and made up
+   in the shaper's gain.
+
+Loading by the shaper's input
+   Below its crossover the CSA's closed-loop output resistance is 1/(gm beta), about 22 kohm
+   with 10 pF, and the CR network's R1 draws its current through it, which takes another 6% of
+   the signal. Accepted, with C1 raised so that R1 is 250 kohm.
+
+Pole-zero ratio
+   The replica's current was 15 to 30% above the value that 4 Cf dV/dt implied early in the
+   reset decay, and the shaper output sat 14 mV above its baseline 8 us after 16 fC. C1 was set by
+   simulation to 3.46 pF, 12 times the replica's effective Cf; the tail 8 us after 16 fC is now
+   the shaper's own, about 3 mV.
+
+Fold sink noise
+   The first ENC was 3040 e at tt. The fold sink mirrors a 5 uA diode 16 times, and its gate
+   filter was 1000 squares of rppd (260 kohm, not the 50 kohm intended) on 2.4 pF, a pole at
+   256 kHz in the middle of the shaping band. The filter is now 1 Mohm on a 40 pF MOS capacitor,
+   and the cascode gate has 20 pF of its own; ENC fell to 538 e.
+
+Shaper and baseline holder
+--------------------------
+
+Shaper too slow
+   With 1.5 pF of Miller capacitance the amplifier's bandwidth reshaped the pulse: the peak came
+   at 1.17 us with a gain of 5.9 against 7.0. The compensation was cut to 0.4 pF, and the DC gain
+   raised from 19 to 23 to make up the CSA's losses.
+
+Shaper phase margin
+   With the real hold switch (0.45 kohm at tt) the 4 pF hold capacitor loads the output stage
+   directly, and the margin fell to 50 degrees. A 21 kohm nulling resistor puts a left-half-plane
+   zero near the crossover. Resizing the second stage later cost margin again (32 degrees with a
+   6 um long output device), so the output device is 2 um long and the compensation 0.5 pF, which
+   gives 61 to 67 degrees over the corners.
+
+Holder stuck at a rail
+   The first holder OTA ran on 1 nA, and its W/L = 1 NMOS mirror leaked 1 nA at zero Vgs, so it
+   could never pull its output up; the shaper sat 85 mV below vref_sh. The mirror devices now
+   have W/L = 1/200.
+
+Holder out of range
+   With the trim's range set by a 0.4 uA source, mismatch pushed several samples to the end of
+   the trim, and the pedestal sigma at ss_0c was 1.5 LSB. The main amplifier's mirror load was
+   made longer (less offset and gm), and the trim was re-centred; the sigma is 0.8 to 1.0 LSB.
+
+Holder kicking vref_sh
+   An NMOS-input holder dragged its common source with the output pulse and coupled it into
+   vref_sh, which moved by 0.6 mV during a 16 fC pulse; a PMOS pair with its wells on the
+   common source did worse, 12 mV, through the off device's gate-to-well capacitance. The pair is
+   PMOS with its wells on vdd, and vref_sh now moves by 0.04 mV after the charge's first 300 ns.
+
+Holder leaving a shift after each event
+   The holder integrates every pulse, so a 16 fC event left the baseline 1.4 LSB low 10 us later.
+   Its tail current was lowered, and its trim degenerated, but at 0.5 nA the tail and its mirror
+   were below the off leakage of the devices at ff, 1.32 V, 70 C, and the holder's offset reached
+   -33 mV there. The holder now runs on 2 nA from devices of W/L 1/80 to 1/200, integrates on
+   20 pF, and trims through 300 kohm of degeneration.
+
+Second stage offset over corners
+   The second stage's input device and the first stage's load had different lengths, so the
+   first stage's operating point, and the trim that the holder needs, moved over the corners.
+   The output device now has 4.3 times the load's W/L at 4.3 times its current.
+
+Timing and conversion
+---------------------
+
+Sample off the peak at the slow corners
+   The peak moves with R C by about 20% over the corners. With the peak at 1.02 us at tt and the
+   hold at 0.96 us, the held value was 2.9% below the peak at ff_70c. The shaping time was cut by
+   5% and the hold moved to 39 to 40 clocks; the held value is within 2.3% of the peak at every
+   corner.
+
+Whole-channel runs too slow
+   With the control logic as kit transistors a whole-channel run took 104 s of CPU for each
+   microsecond, about 17 minutes for one conversion. The decks other than power now run the same
+   gate netlist in Icarus inside d_cosim, with kit cells at transistor level on every pin.
+
+Kit cell models in Icarus
+   Icarus stops on the specify blocks of the kit's cell models, and without them the models'
+   delayed_* wires are undriven and every output is unknown. flow/functional_cells.py writes a
+   copy into build/ that assigns each delayed_* wire from its pin.
+
+Co-simulation start
+   d_cosim's outputs are 0 at the operating point, so track and rd_en_b started low, the hold
+   switch and the sink changed state in the first nanosecond, and the kick on the reference
+   moved the shaper baseline by 30 mV for a microsecond. The wrapper now takes track and rd_en_b
+   out inverted, through inverters at the pins, so the operating point holds the reset state.
+
+Co-simulation does not restart
+   A second transient after alterparam and reset found the Icarus simulation where the first
+   had left it, and the logic never converted. Every whole-channel deck runs one transient; the
+   transfer deck converts its five charges 10 us apart.
+
+CSA baseline check on later events
+   The check that voids a run when the CSA baseline is more than 20 mV from vref_csa fired at
+   the 16 fC event, which follows 8 fC by 10 us while the CSA still carries its 16 us reset tail.
+   The check is for a false operating point, so it now applies at the first trigger only.
+
+Power deck stalled
+   With a relative tolerance of 1e-3 and a 5 ns step limit the transistor-level power deck
+   stopped with a time step too small on the clock. The step limit is 1 ns.
+
+Bias, hold path and logic
+-------------------------
+
+Bias supply sensitivity
+   The 4x devices of the beta multiplier sat at a far higher Vds than the diode, and these halo
+   devices lose threshold with drain voltage, so the core current moved 8% over the supply range.
+   A cascode now holds their drains near the diode's, about 1%.
+
+Bias start-up too slow
+   A noise capacitor on the mirror gate line held the mirror off and the injector was weak: 16.5
+   us at tt with a 1 us ramp. The capacitor was removed and the injector widened, then a kick
+   capacitor and a smaller detector brought the slow corner from 13 us to 6.5 us.
+
+Hold switch resistance
+   Switch fingers of 2.5 um raise the threshold (narrow width) and gave 6.2 kohm at ss_0c. Fingers
+   of 5 um give 3.4 kohm.
+
+Run-down slope
+   The sink first sat at its knee with a short cascode and lost 2.2% of its current from 0.85 to
+   0.3 V; a 6u/4u cascode and more self-bias voltage cut this to 0.3 to 0.5%.
+
+Comparator delay and offset
+   A 32 um^2 second-stage gate made the comparator's first output integrate slowly, 233 ns on the
+   run-down ramp; a small second-stage device gives 50 to 74 ns. The load mirror sat near weak
+   inversion and added as much offset as the pair (2 to 3.2 mV sigma); a W/L = 1/8 load and a
+   4u/1u pair give 1.6 mV.
+
+Logic size
+   The first control, with its own hold timer, synthesised to 107 cells. One counter now times
+   the hold delay, the gap and the run-down, and code is shown once done (83 cells).
+
+Loose settings miscounted
+   reltol = 1e-3 with a 5 ns step and KLU gave wrong counts in a transistor-level logic run.
+   The power deck uses a 1 ns step with that tolerance, and the co-simulated decks were checked
+   against 1e-4 (the same five codes at tt).
