@@ -44,8 +44,9 @@ achrun_ref mirrors the bench's 1 uA reference current into a pedestal current of
 from vref_sh through R_ped = 50 kohm into the vth pin, so vref_sh = vth + 50 mV wherever the
 bench's source impedance puts vth. The shaper's baseline holder forces the shaper output to
 vref_sh at DC, so the pedestal is I_ped R_ped C_hold / (I_rd T_clk) plus the synchroniser's count:
-20 to 28 codes over the corners (transfer), and the gain rests on the ratios C_hold/Cf and
-I_rd/iref and on G.
+24 codes at tt and 20 to 28 codes over the corners (transfer), and the gain rests on the ratios
+C_hold/Cf and I_rd/iref and on G. At tt the transfer run reads 24, 47, 69, 115 and 206 codes for
+0, 2, 4, 8 and 16 fC.
 
 The holder is a PMOS OTA on 2 nA, integrating on 20 pF, whose output trims the balance of the
 amplifier's first stage through a degenerated NMOS (0.35 uA, 300 kohm). Trimming the first
@@ -74,8 +75,10 @@ the reset's.
 
 What is left after an event is the shaper's own tail, which is long for G = 23 (0.2 mV of the
 8 fC pulse is left 10 us later), and the holder's response to the pulse. A 16 fC event moves the
-baseline at the next event's hold instant 10 us later by the figure event_spacing gives, so the
-minimum event spacing is 10 us. The logic accepts a new trigger once a conversion ends, at most
+baseline at the next event's hold instant 10 us later by -0.10 LSB at tt (spacing,
+tail_first_lsb), and by -0.51 LSB 20 us later, where the holder's slow drift remains
+(tail_second_lsb). In that run the 0 fC and 8 fC events that follow the 16 fC event read 24 and
+115 codes, as they do alone in the transfer run, so the minimum event spacing is 10 us. The logic accepts a new trigger once a conversion ends, at most
 7.5 us after its trigger, so the spacing is a requirement on the beam monitor's trigger.
 
 What changed from ASTRA, and why
@@ -151,7 +154,7 @@ run the same synthesised gate netlist in Icarus inside d_cosim (bench/ctrl_cosim
 kit cell at transistor level on every pin, and with reltol 1e-3, which gave the same five codes
 as 1e-4 at tt in 7 minutes instead of 15. d_cosim cannot restart, so each of these decks runs one
 transient. The power deck runs the logic as kit transistors over one 16 fC cycle, at reltol 1e-3
-with a 1 ns step limit.
+with a 1 ns step limit; the channel takes 191 uW there, 174 uW analog and 17 uW logic (power).
 
 Noise
 -----
