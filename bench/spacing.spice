@@ -23,8 +23,8 @@ achrun spacing: a 16 fC event, then 0 fC and 8 fC each at the minimum event spac
 iq8 sig 0 pwl(0 0 {tq+2*spacing} 0 {tq+2*spacing+1n} {8f/20n} {tq+2*spacing+21n} {8f/20n} {tq+2*spacing+22n} 0)
 vspacing pspacing 0 dc {spacing}
 
-* A looser relative tolerance halves the run's CPU time; at tt it gave the same five codes as
-* the project's 1e-4.
+* A looser relative tolerance halves the run's CPU time; at tt the transfer deck gave the same
+* five codes with it as with the project's 1e-4.
 .option reltol=1e-3
 
 .control
@@ -34,11 +34,11 @@ let tq = v(ptq)[0]
 let gap = v(pspacing)[0]
 let half = v(vdda)[0] / 2
 
-* the tail of the 16 fC event at the second event's hold instant and at the third's trigger, in
-* nominal steps of 400 nA x 25 ns / 4 pF
+* the tail of the 16 fC event at the second event's hold instant (39.5 clocks on average) and at
+* the third's trigger, in nominal steps of 400 nA x 25 ns / 4 pF
 let lsb = 2.5e-3
 meas tran base find v(xchan.sh_out) at={tq-10n}
-meas tran at_second find v(xchan.sh_out) at={tq+gap+0.9625u}
+meas tran at_second find v(xchan.sh_out) at={tq+gap+0.9875u}
 meas tran at_third find v(xchan.sh_out) at={tq+2*gap-10n}
 let tail_first_lsb = (at_second - base) / lsb
 let tail_second_lsb = (at_third - base) / lsb

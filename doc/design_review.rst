@@ -77,7 +77,9 @@ the result; where a covering run is not built yet, the item stands in signoff/pe
        yet
    * - S1
      - vref_sh is only 1 uA through 50 kohm, so a shaper that returns R1 and R3 to it moves it
-       with about half of the signal, which cuts the gain at the sample and moves the peak.
+       with about half of the signal, which cuts the gain at the sample and moves the peak. It
+       held: with R1 and R3 on vref_sh, a copy of the peaking deck gave 300 mV at 1.33 us for
+       16 fC, against 449 mV at 1.00 us with the buffer, and vref_sh moved by 29 mV.
      - high
      - R1 and R3 return to a unity-gain buffer of vref_sh inside the shaper (1 uA tail, 4 uA
        output); the holder keeps the unbuffered node as its reference, and its pair's wells sit
@@ -88,7 +90,8 @@ the result; where a covering run is not built yet, the item stands in signoff/pe
    * - S2
      - The CSA's reset decays with tau_f of about 20 us, which the CR differentiates into an
        undershoot of tens of millivolts that outlasts a conversion, so the next event reads 14 to
-       18 codes low.
+       18 codes low. It held: without the replica's current, the same copy of the peaking deck
+       left the shaper output 39 mV (16 LSB) low 10 us after 16 fC, against 0.35 mV with it.
      - high
      - The pole-zero network is unconditional (the 12x reset replica). The minimum event spacing
        is 10 us, set by the shaper's own tail and the holder's response to the pulse.
