@@ -27,8 +27,9 @@ doc/failures.rst the design failures met so far.
 
 ## Results
 
-The table is spec/table.md of a whole `signoff run signoff/achrun.toml` on this revision
-(written to build/signoff/achrun/spec/table.md, as in CI). Every figure comes from the schematic
+The table is spec/table.md (build/signoff/achrun/spec/table.md) of the whole
+`signoff run signoff/achrun.toml` that .ci/run made on a clean clone of commit 5232142, which
+differs from this one only in this README. Every figure comes from the schematic
 netlists, SPICE cells with estimated wire loads; nothing is drawn or extracted yet. The rows not
 measured have no bench yet, and they and the parts not built are listed in signoff/pending, so
 the run ends SIGNOFF OPEN. The last two rows are the project's own, from its design review.
@@ -59,7 +60,7 @@ the run ends SIGNOFF OPEN. The last two rows are the project's own, from its des
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Movement of vref_sh while the shaper forms a 16 fC pulse, after its first 300 ns | at most 0.1 | 0.050618 | mV | ss_70c | 0.038323 | 0.050618 | met on the schematic |
-| Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | -0.10016 | LSB | tt | -0.10016 | -0.10016 | met on the schematic |
+| Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | -0.10372 | LSB | tt | -0.10372 | -0.10372 | met on the schematic |
 
 ## Use
 
