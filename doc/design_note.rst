@@ -73,13 +73,15 @@ source 12 times the reset current into the node between C1 and R1. C1 is 3.46 pF
 replica's effective Cf found by simulation, so the shaper sees the detector's current and not
 the reset's.
 
-What is left after an event is the shaper's own tail, which is long for G = 23 (0.2 mV of the
-8 fC pulse is left 10 us later), and the holder's response to the pulse. A 16 fC event moves the
+What is left after an event is the shaper's own tail, which is long for G = 23, and the
+holder's response to the pulse; together they leave the shaper output 0.35 mV low 10 us after
+16 fC in a hand-run copy of the peaking deck. A 16 fC event moves the
 baseline at the next event's hold instant 10 us later by -0.10 LSB at tt (spacing,
 tail_first_lsb), and by -0.51 LSB 20 us later, where the holder's slow drift remains
 (tail_second_lsb). In that run the 0 fC and 8 fC events that follow the 16 fC event read 24 and
-115 codes, as they do alone in the transfer run, so the minimum event spacing is 10 us. The logic accepts a new trigger once a conversion ends, at most
-7.5 us after its trigger, so the spacing is a requirement on the beam monitor's trigger.
+115 codes, as they do alone in the transfer run, so the minimum event spacing is 10 us. The
+logic accepts a new trigger once a conversion ends, at most 7.5 us after its trigger, so the
+spacing is a requirement on the beam monitor's trigger.
 
 What changed from ASTRA, and why
 --------------------------------
