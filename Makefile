@@ -1,15 +1,18 @@
 # achrun build
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
 PYTHON ?= python3
+MAGIC ?= magic
 YOSYS ?= yosys
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL := build/ctrl
 
-.PHONY: all ctrl main test clean
+.PHONY: all ctrl layout reduced main test clean crossings pedestal-200 overrange
 
-all: ctrl
+all: ctrl layout reduced
 
 # Control logic, as kit transistors and for co-simulation
 ctrl: $(CTRL)/achrun_ctrl.spice $(CTRL)/achrun_ctrl.vvp
@@ -31,9 +34,66 @@ $(CTRL)/sg13g2_stdcell_functional.v: $(STDCELL)/verilog/sg13g2_stdcell.v flow/fu
 $(CTRL)/achrun_ctrl.vvp: flow/achrun_ctrl_cosim.v $(CTRL)/achrun_ctrl.v $(CTRL)/sg13g2_stdcell_functional.v
 	iverilog -g2012 -s achrun_ctrl_cosim -o $@ $^ $(STDCELL)/verilog/sg13g2_udp.v
 
+# Drawn core: Magic writes the GDS, then rppd bodies get their EXTBlock
+CORE := achrun_csa achrun_feedback achrun_shaper
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(CORE:%=build/gds/%.gds)
+
+# Magic exits with 0 when the script fails, so the run starts from an empty folder and a GDS must
+# come out of it with no error in the log.
+build/gds/%.gds: layout/%.tcl layout/procs.tcl layout/extblock.py
+	rm -rf build/magic/$* && mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
+	! grep -i "^error" build/magic/$*/magic.log
+	test -s build/magic/$*/$*.gds
+	$(PYTHON) layout/extblock.py build/magic/$*/$*.gds $@
+
+# Extracted core for simulation: Magic's netlist with parallel devices merged and the floating
+# rppd bodies dropped
+reduced: $(CORE:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/gds/%.gds cells/%.spice layout/reduce_extracted.py
+	signoff extract layout/extract.toml $*
+	mkdir -p build/reduced
+	$(PYTHON) layout/reduce_extracted.py build/extracted/$*.spice -o $@
+
 # Main job: the whole channel converting 0, 2, 4, 8 and 16 fC at the typical corner
 main: ctrl
 	signoff sim signoff/achrun.toml transfer --corner tt
+
+# Recorded runs outside CI, for doc/corners.rst: each bench's results table at every crossing, the
+# pedestal over 200 samples, and the over-range run
+CROSSINGS := ss_fastrc_0c ff_slowrc_70c_1v08 ss_0c_1v32 fs_0c_1v08 sf_70c_1v08
+CROSSING_BENCHES := startup pedestal droop csa_loop shaper_loop peaking enc tail
+TRANSFER_CROSSINGS := ss_fastrc_0c ff_slowrc_70c_1v08
+RECORD := build/record
+
+crossings: $(CROSSING_BENCHES:%=crossing-%) crossing-transfer
+	cat $(sort $(wildcard $(RECORD)/crossings/*.md)) > $(RECORD)/crossings.md
+
+crossing-transfer: override CROSSINGS := $(TRANSFER_CROSSINGS)
+crossing-%: all
+	mkdir -p $(RECORD)/crossings
+	for corner in $(CROSSINGS); do \
+		rm -f $(RECORD)/crossings/$*.$$corner.md; \
+		signoff sim corners/crossings.toml $* --corner $$corner > $(RECORD)/crossings/$*.$$corner.log 2>&1; \
+		{ echo "$* at $$corner"; echo; cat build/signoff/crossings.sim.$*/spec/table.md; echo; } \
+			> $(RECORD)/crossings/$*.$$corner.md || echo "$* at $$corner: no table, see its log"; \
+	done
+
+pedestal-200: all
+	mkdir -p $(RECORD)
+	for corner in ss_0c ss_70c; do \
+		signoff sim corners/pedestal200.toml pedestal --corner $$corner > $(RECORD)/pedestal200.$$corner.log 2>&1; \
+		cp build/signoff/pedestal200.sim.pedestal/spec/table.md $(RECORD)/pedestal200.$$corner.md; \
+	done
+
+overrange: all
+	mkdir -p $(RECORD)
+	for corner in ss_0c ff_70c; do \
+		signoff sim corners/overrange.toml overrange --corner $$corner > $(RECORD)/overrange.$$corner.log 2>&1; \
+	done
 
 # The tests that CI runs
 test: ctrl

@@ -40,6 +40,12 @@ xshp vdd 0 csa_out sh_out sh_out vref_sh ib_shp pz achrun_shaper
 xsh vdd 0 sh_out hold track track_b achrun_sh
 xrd vdd 0 hold rd_en rd_en_b vbn_rd vbc_rd achrun_rundown
 xcmp vdd 0 hold vth cmp ib_cmp achrun_comp
+
+* wires between the drawn core's blocks and their neighbours, as in the channel
+xcw_in in 0 cparasitic c=20f
+xcw_csa csa_out 0 cparasitic c=10f
+xcw_pz pz 0 cparasitic c=20f
+xcw_sh sh_out 0 cparasitic c=20f
 xtrk track trk vdd 0 sg13g2_buf_2
 xtrkb track_b trk vdd 0 sg13g2_inv_2
 xrden rd_en rden vdd 0 sg13g2_buf_2
@@ -49,8 +55,31 @@ vrden rden 0 dc 0
 
 .nodeset v(in)=0.82 v(xfb.filt)=0.97
 
+* probe of the cascode xm3: a copy of it at the cascode's bias, for its saturation voltage, which
+* the extracted CSA cannot report by device name
+xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+vprobe_d probe_d 0 dc 0
+vprobe_g probe_g 0 dc 0
+vprobe_s probe_s 0 dc 0
+
 .control
-save v(drive) v(csa_out) i(vinj)
+* cascode headroom: Vds of xm3 against the Vdsat of its copy at the same bias
+op
+let out_v = v(csa_out)
+let gate_v = v(xcsa.vbc)
+let fold_v = v(xcsa.fold)
+let vds_mv = (out_v - fold_v) * 1e3
+let fold_mv = fold_v * 1e3
+echo "fold_mv = $&fold_mv"
+set vds_mv = "$&vds_mv"
+alter vprobe_d dc = out_v
+alter vprobe_g dc = gate_v
+alter vprobe_s dc = fold_v
+op
+let cascode_margin_mv = $vds_mv - @n.xprobe.nsg13_lv_nmos[vdss] * 1e3
+echo "cascode_margin_mv = $&cascode_margin_mv"
+
+save v(drive) v(csa_out) i(vinj) v(xcsa.vbc) v(xcsa.fold) @n.xprobe.nsg13_lv_nmos[vdss]
 alter vinj acmag = 1
 ac dec 40 100 1g
 let tv = -v(drive)/v(csa_out)
@@ -69,5 +98,8 @@ let pm_deg = 180 + deg_cross
 let f_cross_mhz = f_cross / 1e6
 echo "pm_deg = $&pm_deg"
 echo "f_cross_mhz = $&f_cross_mhz"
+meas ac gain_1mhz find loop_db at=1e6
+let loop_1mhz_db = gain_1mhz
+echo "loop_1mhz_db = $&loop_1mhz_db"
 .endc
 .end

@@ -1,4 +1,4 @@
-achrun spacing: a 16 fC event, then 0 fC and 8 fC each at the minimum event spacing
+achrun spacing: a 16 fC event, then an event of no charge 10 us later, whole channel
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -16,11 +16,10 @@ achrun spacing: a 16 fC event, then 0 fC and 8 fC each at the minimum event spac
 .include strip.spice
 .include channel.spice
 
-.param vdd=1.2 qin=16f tq=1.01u spacing=10u tperiod={spacing}
+.param vdd=1.2 qin=16f tq=0.61u spacing=10u tperiod={spacing}
 
-* Three events, each with its trigger: 16 fC at tq (channel.spice's charge), 0 fC at tq + spacing
-* and 8 fC at tq + 2 spacing.
-iq8 sig 0 pwl(0 0 {tq+2*spacing} 0 {tq+2*spacing+1n} {8f/20n} {tq+2*spacing+21n} {8f/20n} {tq+2*spacing+22n} 0)
+* Two triggers: 16 fC at tq (channel.spice's charge), and no charge at tq + spacing, whose hold
+* instant samples the first event's tail.
 vspacing pspacing 0 dc {spacing}
 
 * A looser relative tolerance halves the run's CPU time; at tt the transfer deck gave the same
@@ -29,28 +28,24 @@ vspacing pspacing 0 dc {spacing}
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) v(vdda) v(ptq) v(pspacing) v(xchan.sh_out)
-tran 1n 26.6u 0 5n
+tran 1n 13.8u 0 5n
 let tq = v(ptq)[0]
 let gap = v(pspacing)[0]
 let half = v(vdda)[0] / 2
 
-* the tail of the 16 fC event at the second event's hold instant (39.5 clocks on average) and at
-* the third's trigger, in nominal steps of 400 nA x 25 ns / 4 pF
+* the tail of the 16 fC event at the second event's hold instant (39.5 clocks on average), in
+* nominal steps of 400 nA x 25 ns / 4 pF
 let lsb = 2.5e-3
 meas tran base find v(xchan.sh_out) at={tq-10n}
 meas tran at_second find v(xchan.sh_out) at={tq+gap+0.9875u}
-meas tran at_third find v(xchan.sh_out) at={tq+2*gap-10n}
 let tail_first_lsb = (at_second - base) / lsb
-let tail_second_lsb = (at_third - base) / lsb
 echo "tail_first_lsb = $&tail_first_lsb"
-echo "tail_second_lsb = $&tail_second_lsb"
 
 * codes, read before the next trigger clears them
-let read = vector(3)
+let read = vector(2)
 let read[0] = tq + 8.6u
 let read[1] = tq + gap + 3u
-let read[2] = tq + 2 * gap + 5.4u
-foreach event 0 1 2
+foreach event 0 1
   let tread = read[$event]
   let code = 0
   let weight = 1

@@ -31,8 +31,8 @@ xcw3 ib_shp vss cparasitic c=25f ; 250 um to the shaper
 xcw4 ib_cmp vss cparasitic c=35f ; 350 um to the comparator
 
 * vref_csa
-xp7 vref_csa vbp vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 ; half a unit, 250 nA
-xn3 vref_csa vref_csa vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=1 ; W/L 1/40, Vgs of about 0.44 V at 250 nA, headroom for the CSA cascode
+xp7 vref_csa vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 ; one unit, 0.5 uA
+xr3 vref_csa vss vss rppd w=0.5u l=85u b=19 ; 880 kohm
 xc2 vref_csa vss cap_cmim w=30u l=30u ; 1.35 pF, low noise on the reset gates
 xcw5 vref_csa vss cparasitic c=15f ; 150 um to the feedback
 

@@ -21,6 +21,13 @@ xcmp vdda vssa hold vth cmp ib_cmp achrun_comp
 xctrl vddd vssd clk rst_n trig cmp track track_b rd_en rd_en_b
 + code0 code1 code2 code3 code4 code5 code6 code7 ovf done achrun_ctrl
 
+* wires between the drawn core's blocks and their neighbours: input pad to the CSA (200 um),
+* CSA to the shaper (100 um), replica to the shaper (200 um), shaper to the hold switch (200 um)
+xcw6 in vssa cparasitic c=20f
+xcw7 csa_out vssa cparasitic c=10f
+xcw8 pz vssa cparasitic c=20f
+xcw9 sh_out vssa cparasitic c=20f
+
 * wires between the analog blocks and the control, about 150 um each
 xcw1 track vssa cparasitic c=15f
 xcw2 track_b vssa cparasitic c=15f

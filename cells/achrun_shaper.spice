@@ -11,11 +11,48 @@ xmb6 vbhp vbh vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1            ; 2 nA
 xmb7 vbhp vbhp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1             ; 2 nA diode for the holder tail
 
 * CR-RC network, tau = R1 C1 = R2 C2
-xc1 in pz cap_cmim w=48u l=48u                                    ; C1 3.46 pF, 12x the reset replica's effective Cf, large to keep R1 noise low
-xr1 pz refb vss rppd w=0.5e-6 l=68.9e-6 b=6                        ; R1 250 kohm
+xc1 in pz cap_cmim w=16.34u l=16.34u m=4                          ; C1 1.6 pF, six times the reset replica's effective Cf, set by simulation
+* R1 532 kohm, drawn as 15 straight segments of 35.5 kohm in series
+xr1_1 pz r1_1 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_2 r1_1 r1_2 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_3 r1_2 r1_3 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_4 r1_3 r1_4 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_5 r1_4 r1_5 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_6 r1_5 r1_6 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_7 r1_6 r1_7 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_8 r1_7 r1_8 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_9 r1_8 r1_9 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_10 r1_9 r1_10 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_11 r1_10 r1_11 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_12 r1_11 r1_12 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_13 r1_12 r1_13 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_14 r1_13 r1_14 vss rppd w=0.5e-6 l=68.74e-6 b=0
+xr1_15 r1_14 refb vss rppd w=0.5e-6 l=68.74e-6 b=0
 xc2 fb fbk cap_cmim w=25.8u l=25.8u                              ; C2 1 pF
-xr2 fb fbk vss rppd w=0.5e-6 l=83.4e-6 b=19                       ; R2 0.87 Mohm
-xr3 fbk refb vss rppd w=0.5e-6 l=38e-6 b=1                         ; R3 39 kohm, G = 1 + R2/R3 = 23
+* R2 0.85 Mohm, drawn as 22 straight segments of 38.5 kohm in series
+xr2_1 fb r2_1 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_2 r2_1 r2_2 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_3 r2_2 r2_3 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_4 r2_3 r2_4 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_5 r2_4 r2_5 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_6 r2_5 r2_6 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_7 r2_6 r2_7 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_8 r2_7 r2_8 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_9 r2_8 r2_9 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_10 r2_9 r2_10 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_11 r2_10 r2_11 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_12 r2_11 r2_12 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_13 r2_12 r2_13 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_14 r2_13 r2_14 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_15 r2_14 r2_15 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_16 r2_15 r2_16 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_17 r2_16 r2_17 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_18 r2_17 r2_18 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_19 r2_18 r2_19 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_20 r2_19 r2_20 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_21 r2_20 r2_21 vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr2_22 r2_21 fbk vss rppd w=0.5e-6 l=74.64e-6 b=0
+xr3 fbk refb vss rppd w=0.5e-6 l=75.13e-6 b=0                      ; R3 38 kohm, one straight segment beside R2's, G = 1 + R2/R3 = 23
 
 * main amplifier, first stage, PMOS pair in weak inversion, wells on the common source
 xmt ts vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4 m=1               ; tail 8 uA
@@ -23,8 +60,8 @@ xma1 d1 fbk ts ts sg13_lv_pmos w=10u l=1u ng=2 m=1                ; pair laid AB
 xmb1p d2 pz ts ts sg13_lv_pmos w=10u l=1u ng=2 m=1                ; B half
 xmb2p d2 pz ts ts sg13_lv_pmos w=10u l=1u ng=2 m=1                ; B half
 xma2 d1 fbk ts ts sg13_lv_pmos w=10u l=1u ng=2 m=1                ; A half
-xml1 d1 d1 vss vss sg13_lv_nmos w=3u l=6u ng=1 m=1                ; mirror load, low gm and 18 um2 against its share of the offset
-xml2 d2 d1 vss vss sg13_lv_nmos w=3u l=6u ng=1 m=1                 ; matched to xml1
+xml1 d1 d1 vss vss sg13_lv_nmos w=1.5u l=6u ng=1 m=2              ; mirror load, low gm and 18 um2 against its share of the offset, two halves laid ABBA
+xml2 d2 d1 vss vss sg13_lv_nmos w=1.5u l=6u ng=1 m=2               ; matched to xml1
 
 * main amplifier, second stage and compensation
 xm6 out d2 vss vss sg13_lv_nmos w=4.3u l=2u ng=1 m=1              ; 20 uA common source, W/L 4.3 times the load's at 4.3 times its current, so d2 rests near the load's Vgs at every corner
@@ -34,10 +71,10 @@ xrz cz d2 vss rppd w=0.5e-6 l=70e-6 b=0                          ; nulling resis
 
 * reference buffer, unity gain: R1 and R3 return here, never to the 50 kohm vref itself
 xbt bts vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1               ; tail 1 uA
-xba bd1 refb bts bts sg13_lv_pmos w=10u l=1u ng=1 m=1              ; 10 um2 a side
-xbb bd2 vref bts bts sg13_lv_pmos w=10u l=1u ng=1 m=1              ; matched to xba
-xbl1 bd1 bd1 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1               ; mirror load
-xbl2 bd2 bd1 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1               ; matched to xbl1
+xba bd1 refb bts bts sg13_lv_pmos w=5u l=1u ng=1 m=2               ; 10 um2 a side, two halves laid ABBA
+xbb bd2 vref bts bts sg13_lv_pmos w=5u l=1u ng=1 m=2               ; matched to xba
+xbl1 bd1 bd1 vss vss sg13_lv_nmos w=1u l=2u ng=1 m=2               ; mirror load, two halves laid ABBA
+xbl2 bd2 bd1 vss vss sg13_lv_nmos w=1u l=2u ng=1 m=2               ; matched to xbl1
 xb6 refb bd2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1            ; 4 uA output device, sinks the R3 signal current
 xb7 refb vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=1              ; 4 uA
 xbc refb bcz cap_cmim w=18.3u l=18.3u                             ; Cc 0.5 pF
@@ -48,18 +85,21 @@ xbrz bcz bd2 vss rppd w=0.5e-6 l=20e-6 b=0                         ; nulling res
 * the signal path. The pair is PMOS with its wells on vdd, so that the pulse on fb, which turns
 * xhb off, neither drags the common source nor couples through it into vref.
 xht hts vbhp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1              ; tail 2 nA
-xha hd1 vref hts vdd sg13_lv_pmos w=10u l=10u ng=1 m=1            ; big pair, its offset is the pedestal's
-xhb vh fb hts vdd sg13_lv_pmos w=10u l=10u ng=1 m=1                ; matched to xha
+xha hd1 vref hts vdd sg13_lv_pmos w=5u l=10u ng=1 m=2             ; big pair, its offset is the pedestal's, two halves laid ABBA
+xhb vh fb hts vdd sg13_lv_pmos w=5u l=10u ng=1 m=2                 ; matched to xha
 xhl1 hd1 hd1 vss vss sg13_lv_nmos w=0.3u l=60u ng=1 m=1           ; W/L 1/200 keeps the off leakage at ff and 70 C under 0.1 nA
 xhl2 vh hd1 vss vss sg13_lv_nmos w=0.3u l=60u ng=1 m=1             ; matched to xhl1
-xch vh vss cap_cmim w=115.5u l=115.5u                             ; 20 pF; with the 2 nA tail, a 16 fC pulse moves the baseline by 0.15 LSB
+xch vh vss cap_cmim w=28.9u l=28.9u m=16                          ; 20 pF in 16 units; with the 2 nA tail, a 16 fC pulse moves the baseline by 0.15 LSB
 xhs d2 vh hsrc vss sg13_lv_nmos w=3u l=10u ng=1 m=1              ; trim sink, 0.35 uA near vh = 0.4 V, small gate against tunnelling onto vh
-xrhs hsrc vss vss rppd w=0.5e-6 l=96e-6 b=5                         ; 300 kohm, the trim's gm falls to 2.4 uS
+* 300 kohm, drawn as 8 straight segments of 37.2 kohm in series; the trim's gm falls to 2.4 uS
+xrhs_1 hsrc rhs_1 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhs_2 rhs_1 rhs_2 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhs_3 rhs_2 rhs_3 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhs_4 rhs_3 rhs_4 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhs_5 rhs_4 rhs_5 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhs_6 rhs_5 rhs_6 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhs_7 rhs_6 rhs_7 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhs_8 rhs_7 vss vss rppd w=0.5e-6 l=72.22e-6 b=0
 xhp d2 vbp vdd vdd sg13_lv_pmos w=0.7u l=2u ng=1 m=1              ; fixed 0.35 uA source
 
-* wire loads
-xcw1 out vss cparasitic c=30f     ; 300 um to the hold switch and the resistors
-xcw2 pz vss cparasitic c=10f      ; 100 um
-xcw3 fbk vss cparasitic c=10f     ; 100 um
-xcw4 refb vss cparasitic c=20f    ; 200 um to R1 and R3
 .ends achrun_shaper

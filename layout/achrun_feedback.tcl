@@ -1,0 +1,444 @@
+# achrun_feedback: Cf, Krummenacher reset and its 6x pole-zero replica
+source [file join [file dirname [info script]] procs.tcl]
+
+# A .mag left by an earlier run names generated cells that were never saved, so start clean.
+file delete -force achrun_feedback.mag
+load achrun_feedback
+drc off
+
+# Every transistor is one unit, placed by its channel centre. Its drain is at the left end
+# (the right end when flipped), its source at the other end and its gate strip above.
+proc unit {name device w l x y role {flip 0}} {
+    set extra {}
+    if {$role eq "dummy"} {lappend extra viagate 0}
+    if {$role eq "diode"} {lappend extra viadrn 100}
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0 {*}$extra
+    select cell $name
+    if {$flip} {sideways}
+    set bounds [box values]
+    set below [expr {$w / 2.0 + ([string match *pmos $device] ? 0.31 : 0.18)}]
+    move to [expr {$x - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}] [expr {$y - $below}]
+    select clear
+
+    set side [expr {$flip ? 1 : -1}]
+    set drain [expr {$x + $side * $l / 2.0}]
+    set source [expr {$x - $side * $l / 2.0}]
+    set top [expr {$y + $w / 2.0}]
+    if {$role eq "dummy"} {
+        span m1 [expr {$drain + $side * 0.32}] $y [expr {$drain - $side * 0.4}] [expr {$top + 0.30}]
+        span m1 [expr {$source - $side * 0.32}] $y [expr {$source + $side * 0.4}] [expr {$top + 0.30}]
+    }
+    if {$role eq "diode"} {
+        span m2 [expr {$drain + $side * 0.29}] [expr {$y - 0.3}] [expr {$drain - $side * 0.4}] [expr {$top + 0.365}]
+    }
+}
+
+proc span {layer x1 y1 x2 y2} {
+    rectangle $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+proc hbar {layer y x1 x2} {
+    span $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Vertical bars are drawn last, over every point that stubs and vias noted on them.
+proc note {level x y} {
+    global reach
+    set key $level:[format %.2f $x]
+    if {[info exists reach($key)]} {
+        lassign $reach($key) low high
+        set reach($key) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        set reach($key) [list $y $y]
+    }
+}
+
+proc bar {layer x args} {
+    global reach
+    set level [string index $layer end]
+    foreach y $args {note $level $x $y}
+    lassign $reach($level:[format %.2f $x]) low high
+    span $layer [expr {$x - 0.15}] [expr {$low - 0.2}] [expr {$x + 0.15}] [expr {$high + 0.2}]
+}
+
+# Via stack between two metal levels, with 0.4 um pads
+proc vias {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        rectangle m$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rectangle via$level [expr {$x - 0.11}] [expr {$y - 0.11}] [expr {$x + 0.11}] [expr {$y + 0.11}]
+    }
+    note $from $x $y
+    note $to $x $y
+}
+
+# Metal1 from a channel end out to a vertical bar, and down to it. Narrow units get a
+# thinner stub to keep clear of their own gate contact.
+proc stub {end y bar level {half 0.2}} {
+    span m1 $end [expr {$y - $half}] [expr {$bar + ($bar < $end ? -0.2 : 0.2)}] [expr {$y + $half}]
+    vias $bar $y 1 $level
+}
+
+# Via2 from a unit's gate strip up to a metal3 gate bar
+proc gatevia {x y w} {
+    set strip [expr {$y + $w / 2.0 + 0.22}]
+    rectangle m2 [expr {$x - 0.25}] [expr {$strip - 0.145}] [expr {$x + 0.25}] [expr {$strip + 0.145}]
+    rectangle via2 [expr {$x - 0.1}] [expr {$strip - 0.1}] [expr {$x + 0.1}] [expr {$strip + 0.1}]
+    note 3 $x $strip
+}
+
+# Metal2 bar joining the gate strips of a column's active units
+proc gatebar {x w y1 y2} {
+    span m2 [expr {$x - 0.15}] [expr {$y1 + $w / 2.0 + 0.075}] [expr {$x + 0.15}] [expr {$y2 + $w / 2.0 + 0.365}]
+}
+
+proc tap {kind x1 y1 x2 y2} {
+    span [expr {$kind eq "p" ? "psd" : "nsd"}] $x1 $y1 $x2 $y2
+    span m1 $x1 $y1 $x2 $y2
+    span [expr {$kind eq "p" ? "psc" : "nsc"}] [expr {min($x1, $x2) + 0.16}] [expr {min($y1, $y2) + 0.16}] \
+        [expr {max($x1, $x2) - 0.16}] [expr {max($y1, $y2) - 0.16}]
+}
+
+# Source rail along the right end of a column, with its tap strip
+proc rail {kind right y1 y2} {
+    span m1 [expr {$right + 0.24}] $y1 [expr {$right + 1.2}] $y2
+    tap $kind [expr {$right + 1.2}] $y1 [expr {$right + 1.68}] $y2
+}
+
+# Tail array: xmf4, xmt and xmtr, 1u/128u units, mirror symmetric about its centre
+set tail(x) 70.0
+set tail(left) [expr {$tail(x) - 64}]
+set tail(right) [expr {$tail(x) + 64}]
+set tail(ib3) [expr {$tail(left) - 1.0}]
+set tail(tail) [expr {$tail(left) - 2.0}]
+set tail(tailr) [expr {$tail(left) - 3.0}]
+set half {R T R R R D R R R T R R R D R R}
+set row 0
+foreach kind [concat X [lreverse $half] $half X] {
+    set y [expr {4.0 + 2.0 * $row}]
+    set end [expr {$tail(left) - 0.1}]
+    switch $kind {
+        X { unit tail_dummy$row sg13_lv_nmos 1 128 $tail(x) $y dummy }
+        D { unit xmf4_$row sg13_lv_nmos 1 128 $tail(x) $y diode; stub $end $y $tail(ib3) 2 }
+        T { unit xmt_$row sg13_lv_nmos 1 128 $tail(x) $y active; stub $end $y $tail(tail) 2 }
+        R { unit xmtr_$row sg13_lv_nmos 1 128 $tail(x) $y active; stub $end $y $tail(tailr) 2 }
+    }
+    incr row
+}
+gatebar [expr {$tail(left) + 1.0}] 1 6.0 68.0
+rail p $tail(right) 1.6 73.98
+
+# Pairs: xmk1 and xmk2 at the centre of the replica units, one column
+set pair(x) 33.0
+set pair(w) 0.3
+set pair(l) 10
+set pair(kw) 1
+set pair(kl) 33
+set pair(left) [expr {$pair(x) - $pair(l) / 2.0}]
+set pair(right) [expr {$pair(x) + $pair(l) / 2.0}]
+set pair(kleft) [expr {$pair(right) - $pair(kl)}]
+set pair(tail) [expr {$pair(kleft) - 1.0}]
+set pair(fr) [expr {$pair(left) - 8.0}]
+set pair(dump) [expr {$pair(left) - 9.0}]
+set pair(tailr) [expr {$pair(right) + 1.0}]
+set pair(in) [expr {$pair(right) + 2.0}]
+set pair(filt) [expr {$pair(right) + 3.0}]
+set pair(vref) [expr {$pair(x) - 2.5}]
+set pair(out) [expr {$pair(x) + 2.5}]
+set half {2 1 1 2 2 1 1 2 2 1 1 2}
+set y 75.5
+set previous 1.5
+foreach kind [concat X [lreverse $half] A B $half X] {
+    set height [expr {$kind in {A B} ? 2.0 : 1.5}]
+    set y [expr {$y + ($previous + $height) / 2.0}]
+    set previous $height
+    set narrow [expr {min(0.2, $pair(w) / 2.0 - 0.05)}]
+    switch $kind {
+        X {
+            unit pair_dummy[incr dummies] sg13_lv_nmos $pair(w) $pair(l) $pair(x) $y dummy
+            stub [expr {$pair(right) + 0.1}] $y $pair(tailr) 3 $narrow
+        }
+        1 - 2 {
+            set drain [expr {$kind == 1 ? $pair(fr) : $pair(dump)}]
+            unit xmr${kind}_[incr replicas] sg13_lv_nmos $pair(w) $pair(l) $pair(x) $y active
+            stub [expr {$pair(left) - 0.1}] $y $drain 3 $narrow
+            stub [expr {$pair(right) + 0.1}] $y $pair(tailr) 3 $narrow
+            gatevia [expr {$kind == 1 ? $pair(vref) : $pair(out)}] $y $pair(w)
+        }
+        A - B {
+            set name [expr {$kind eq "A" ? "xmk1" : "xmk2"}]
+            unit $name sg13_lv_nmos $pair(kw) $pair(kl) [expr {$pair(right) - $pair(kl) / 2.0}] $y active 1
+            stub [expr {$pair(right) + 0.1}] $y [expr {$kind eq "A" ? $pair(in) : $pair(filt)}] 3
+            stub [expr {$pair(kleft) - 0.1}] $y $pair(tail) 3
+            gatevia [expr {$kind eq "A" ? $pair(vref) : $pair(out)}] $y $pair(kw)
+        }
+    }
+}
+set pair(top) $y
+
+# Routing channel above the pairs: metal4 tracks, one per net
+set channel [expr {$pair(top) + 3.0}]
+foreach net {ib3 dump fr pz ib4 ib2 out in filt} {
+    set track($net) $channel
+    set channel [expr {$channel + 1.0}]
+}
+
+# Tail array to pairs
+vias $tail(tail) 76.0 2 3
+bar m2 $tail(tail)
+vias $tail(tailr) 75.0 2 3
+bar m2 $tail(tailr)
+hbar m3 75.0 $tail(tailr) $pair(tailr)
+bar m3 $pair(tailr) 75.0
+bar m3 $pair(tail) 76.0
+vias $tail(ib3) 72.0 2 4
+bar m2 $tail(ib3)
+span m4 [expr {$tail(ib3) - 0.15}] 72.0 [expr {$tail(ib3) + 0.15}] $track(ib3)
+
+# Substrate taps around the tail array and the pairs
+tap p 0.6 1.6 135.68 2.08
+tap p 0.6 1.6 1.08 [expr {$pair(top) + 2.08}]
+tap p 0.6 73.5 145.0 73.98
+tap p 0.6 [expr {$pair(top) + 1.6}] [expr {$pair(filt) + 1.74}] [expr {$pair(top) + 2.08}]
+
+# A tie on the pairs' right keeps their middle rows within 20 um of the substrate (LU.b).
+# Its metal is cut where the drains of xmk4 and xmk3 pass over it.
+set tie [expr {$pair(filt) + 1.5}]
+span psd [expr {$tie - 0.24}] 73.98 [expr {$tie + 0.24}] [expr {$pair(top) + 1.6}]
+tap p [expr {$tie - 0.24}] 73.5 [expr {$tie + 0.24}] 90.5
+tap p [expr {$tie - 0.24}] 94.5 [expr {$tie + 0.24}] [expr {$pair(top) + 2.08}]
+
+# Leakage sources: xmk4 and xmk3 within xmr4, 2u/8u
+set leak(left) 50.0
+set leak(right) 58.0
+set leak(x) 54.0
+set leak(pz) [expr {$leak(left) - 1.5}]
+set row 0
+foreach kind {X R R R K4 K3 R R R X} {
+    set y [expr {79.0 + 3.0 * $row}]
+    set end [expr {$leak(left) - 0.1}]
+    switch $kind {
+        X  { unit leak_dummy$row sg13_lv_pmos 2 8 $leak(x) $y dummy }
+        R  { unit xmr4_$row sg13_lv_pmos 2 8 $leak(x) $y active; stub $end $y $leak(pz) 3 }
+        K4 { unit xmk4 sg13_lv_pmos 2 8 $leak(x) $y active; stub $end $y $pair(in) 3 }
+        K3 { unit xmk3 sg13_lv_pmos 2 8 $leak(x) $y diode; stub $end $y $pair(filt) 3 }
+    }
+    incr row
+}
+gatebar [expr {$leak(left) + 1.0}] 2 82.0 103.0
+rail n $leak(right) 77.9 107.1
+rectangle nwell [expr {$leak(left) - 1.0}] 77.4 [expr {$leak(right) + 2.0}] 107.6
+set vdd(x) [expr {$leak(right) + 1.44}]
+
+# Fold sink: xmf6 within xmr6, 1u/64u
+set sink(left) 64.0
+set sink(right) 128.0
+set sink(x) 96.0
+set sink(ib4) [expr {$sink(left) - 1.0}]
+set sink(pz) [expr {$sink(left) - 2.0}]
+set row 0
+foreach kind {X R R R R R F R R R R R X} {
+    set y [expr {79.0 + 2.0 * $row}]
+    set end [expr {$sink(left) - 0.1}]
+    switch $kind {
+        X { unit sink_dummy$row sg13_lv_nmos 1 64 $sink(x) $y dummy }
+        R { unit xmr6_$row sg13_lv_nmos 1 64 $sink(x) $y active; stub $end $y $sink(pz) 2 }
+        F { unit xmf6 sg13_lv_nmos 1 64 $sink(x) $y diode; stub $end $y $sink(ib4) 2 }
+    }
+    incr row
+}
+gatebar [expr {$sink(left) + 1.0}] 1 81.0 101.0
+rail p $sink(right) 73.5 104.0
+vias $sink(pz) 80.0 2 3
+bar m2 $sink(pz)
+hbar m3 80.0 $leak(pz) $sink(pz)
+note 3 $leak(pz) 80.0
+
+# Bias: xmf1 within xmf0, 1u/8u
+set bias(left) 135.0
+set bias(right) 143.0
+set bias(x) 139.0
+set bias(ib) [expr {$bias(left) - 1.0}]
+set bias(ib2) [expr {$bias(left) - 2.0}]
+set row 0
+foreach kind {X D D D D D D O D D D D D D X} {
+    set y [expr {79.0 + 2.0 * $row}]
+    set end [expr {$bias(left) - 0.1}]
+    switch $kind {
+        X { unit bias_dummy$row sg13_lv_nmos 1 8 $bias(x) $y dummy }
+        D { unit xmf0_$row sg13_lv_nmos 1 8 $bias(x) $y diode; stub $end $y $bias(ib) 2 }
+        O { unit xmf1 sg13_lv_nmos 1 8 $bias(x) $y active; stub $end $y $bias(ib2) 2 }
+    }
+    incr row
+}
+gatebar [expr {$bias(left) + 1.0}] 1 81.0 105.0
+rail p $bias(right) 73.5 108.0
+bar m2 $bias(ib)
+
+# PMOS 1u/8u units on ib2: xmf3 and xmf5 at the centre of xmf2 and xmr8
+set fold(left) 47.0
+set fold(right) 55.0
+set fold(x) 51.0
+set fold(ib2) [expr {$fold(left) - 1.0}]
+set fold(ib3) [expr {$fold(left) - 2.0}]
+set fold(frd) [expr {$fold(left) - 3.0}]
+set fold(fr) [expr {$fold(left) - 4.0}]
+set fold(bottom) [expr {$channel + 1.0}]
+set row 0
+foreach kind {X R R F R R F R T F S R F R R F R R X} {
+    set y [expr {$fold(bottom) + 2.0 * $row}]
+    set end [expr {$fold(left) - 0.1}]
+    switch $kind {
+        X { unit fold_dummy$row sg13_lv_pmos 1 8 $fold(x) $y dummy }
+        R { unit xmr8_$row sg13_lv_pmos 1 8 $fold(x) $y active; stub $end $y $fold(fr) 2 }
+        F { unit xmf2_$row sg13_lv_pmos 1 8 $fold(x) $y diode; stub $end $y $fold(ib2) 2 }
+        T { unit xmf3 sg13_lv_pmos 1 8 $fold(x) $y active; stub $end $y $fold(ib3) 2 }
+        S { unit xmf5 sg13_lv_pmos 1 8 $fold(x) $y active; stub $end $y $fold(frd) 2 }
+    }
+    incr row
+}
+set fold(top) $y
+gatebar [expr {$fold(left) + 1.0}] 1 [expr {$fold(bottom) + 2.0}] [expr {$fold(top) - 2.0}]
+rail n $fold(right) [expr {$fold(bottom) - 0.5}] [expr {$fold(top) + 0.6}]
+set vdd(y) [expr {$fold(top) + 2.0}]
+
+# PMOS 1u/4u units: xmr9 and xmr9d side by side between the xmr7 diodes
+set cascode(left) [expr {$pair(vref) - 2.0}]
+set cascode(right) [expr {$pair(vref) + 2.0}]
+set cascode(dump) [expr {$cascode(left) - 1.0}]
+set cascode(pz) [expr {$cascode(left) - 2.0}]
+set cascode(ib4) [expr {$cascode(left) - 3.0}]
+set cascode(bottom) [expr {$fold(bottom) + 1.0}]
+set row 0
+foreach kind {X D D D C E D D D X} {
+    set y [expr {$cascode(bottom) + 2.0 * $row}]
+    set end [expr {$cascode(left) - 0.1}]
+    set out [expr {$cascode(right) + 0.1}]
+    switch $kind {
+        X { unit cascode_dummy$row sg13_lv_pmos 1 4 $pair(vref) $y dummy }
+        D { unit xmr7_$row sg13_lv_pmos 1 4 $pair(vref) $y diode; stub $end $y $cascode(dump) 2 }
+        C {
+            unit xmr9 sg13_lv_pmos 1 4 $pair(vref) $y active
+            stub $end $y $cascode(pz) 2
+            stub $out $y $fold(fr) 2
+            gatevia $pair(vref) $y 1
+        }
+        E {
+            unit xmr9d sg13_lv_pmos 1 4 $pair(vref) $y active
+            stub $end $y $cascode(ib4) 2
+            stub $out $y $fold(frd) 2
+            gatevia $pair(vref) $y 1
+        }
+    }
+    incr row
+}
+
+# The rail is cut where xmr9 and xmr9d take their sources out to the right, and a
+# metal2 jumper joins its two halves.
+set low [expr {$cascode(bottom) + 6.6}]
+set high [expr {$cascode(bottom) + 11.4}]
+rail n $cascode(right) [expr {$cascode(bottom) - 0.7}] $low
+rail n $cascode(right) $high [expr {$cascode(bottom) + 18.7}]
+span nsd [expr {$cascode(right) + 1.2}] $low [expr {$cascode(right) + 1.68}] $high
+set jumper [expr {$cascode(right) + 0.72}]
+vias $jumper [expr {$low - 0.4}] 1 2
+vias $jumper [expr {$high + 0.4}] 1 2
+bar m2 $jumper
+rectangle nwell [expr {$cascode(left) - 0.8}] [expr {$fold(bottom) - 1.0}] \
+    [expr {$fold(right) + 2.2}] [expr {$fold(top) + 1.0}]
+
+# vdd: rails of the PMOS joined by a metal1 strip above them
+span m1 [expr {$cascode(right) + 0.24}] [expr {$cascode(bottom) + 18.7}] [expr {$cascode(right) + 1.68}] $vdd(y)
+span m1 [expr {$fold(right) + 0.24}] [expr {$fold(top) + 0.6}] [expr {$fold(right) + 1.68}] $vdd(y)
+span m1 [expr {$leak(right) + 1.2}] 107.1 [expr {$leak(right) + 1.68}] [expr {$vdd(y) + 0.5}]
+span m1 [expr {$cascode(right) + 0.24}] $vdd(y) [expr {$leak(right) + 1.68}] [expr {$vdd(y) + 0.5}]
+
+# Channel tracks
+vias $tail(ib3) $track(ib3) 4 4
+vias $fold(ib3) $track(ib3) 2 4
+hbar m4 $track(ib3) $tail(ib3) $fold(ib3)
+vias $pair(dump) $track(dump) 3 4
+vias $cascode(dump) $track(dump) 2 4
+hbar m4 $track(dump) $pair(dump) $cascode(dump)
+vias $pair(fr) $track(fr) 3 4
+vias $fold(fr) $track(fr) 2 4
+hbar m4 $track(fr) $pair(fr) $fold(fr)
+vias $cascode(pz) $track(pz) 2 4
+vias $leak(pz) $track(pz) 3 4
+hbar m4 $track(pz) $cascode(pz) $leak(pz)
+vias $cascode(ib4) $track(ib4) 2 4
+vias $sink(ib4) $track(ib4) 2 4
+hbar m4 $track(ib4) $cascode(ib4) $sink(ib4)
+vias $fold(ib2) $track(ib2) 2 4
+vias $bias(ib2) $track(ib2) 2 4
+hbar m4 $track(ib2) $fold(ib2) $bias(ib2)
+vias $pair(out) $track(out) 3 4
+vias $pair(in) $track(in) 3 4
+vias $pair(filt) $track(filt) 3 4
+
+# Cf, plate on out
+set cf(x) 68.0
+set cf(y) [expr {$channel + 11.0}]
+set cf(out) 79.0
+place xcf cap_cmim $cf(x) $cf(y) w 12.9 l 12.9
+hbar m4 $track(out) $pair(out) $cf(out)
+place out_via via $cf(out) $track(out) metalbot metal4 metaltop metal6
+span m6 [expr {$cf(out) - 0.82}] [expr {$track(out) - 0.82}] [expr {$cf(out) + 0.82}] [expr {$cf(y) + 0.82}]
+span m6 [expr {$cf(x) + 5.0}] [expr {$cf(y) - 0.82}] [expr {$cf(out) + 0.82}] [expr {$cf(y) + 0.82}]
+hbar m4 $track(in) $pair(in) [expr {$cf(x) + 0.2}]
+vias $cf(x) $track(in) 4 5
+span m5 [expr {$cf(x) - 0.5}] $track(in) [expr {$cf(x) + 0.5}] [expr {$cf(y) - 6.5}]
+
+# Filter cap: 2 x 2 units of 18 um on filt and vdd. The array leaves its two columns
+# apart, so metal5 fills the gap between the bottom plates and a TopMetal1 bar joins
+# the top plates' lower tabs, kept 1.64 um below the plates.
+set cfilt(x) 104.0
+set cfilt(y) [expr {$channel + 22.0}]
+place xcfilt cap_cmim $cfilt(x) $cfilt(y) w 18 l 18 nx 2 ny 2
+span m5 [expr {$cfilt(x) - 0.3}] [expr {$cfilt(y) - 9.0}] [expr {$cfilt(x) + 0.3}] [expr {$cfilt(y) + 9.0}]
+set tab [expr {$cfilt(x) - 9.9}]
+set bottom [expr {$track(filt) + 0.82}]
+span m6 [expr {$tab - 0.82}] [expr {$bottom - 0.82}] [expr {$cfilt(x) + 10.72}] [expr {$bottom + 0.82}]
+span m6 [expr {$tab - 0.82}] $bottom [expr {$tab + 0.82}] [expr {$cfilt(y) - 19.7}]
+span m6 [expr {$cfilt(x) + 9.08}] $bottom [expr {$cfilt(x) + 10.72}] [expr {$cfilt(y) - 19.7}]
+hbar m4 $track(filt) $pair(filt) [expr {$tab + 0.15}]
+span m4 [expr {$tab - 0.15}] $track(filt) [expr {$tab + 0.15}] $bottom
+place filt_via via $tab $bottom metalbot metal4 metaltop metal6
+set strap [expr {$cfilt(y) + 15.0}]
+span m5 [expr {$vdd(x) - 0.5}] [expr {$strap - 0.5}] [expr {$cfilt(x) - 19.2}] [expr {$strap + 0.5}]
+place vdd_via via $vdd(x) $strap metalbot metal1 metaltop metal5 nxcuts 2 nycuts 2
+
+# Vertical bars over every point noted on them
+foreach {layer x} [list \
+        m3 $pair(tail) m3 $pair(fr) m3 $pair(dump) m3 $pair(in) m3 $pair(filt) \
+        m3 $pair(vref) m3 $pair(out) m3 $leak(pz) m2 $tail(ib3) \
+        m2 $sink(ib4) m2 $bias(ib2) m2 $fold(fr) m2 $fold(frd) m2 $fold(ib3) m2 $fold(ib2) \
+        m2 $cascode(dump) m2 $cascode(pz) m2 $cascode(ib4)] {
+    bar $layer $x
+}
+
+# Ports and probed nets
+pin vdd m1 [expr {$fold(x)}] [expr {$vdd(y) + 0.25}] 1
+pin vss m1 60.0 1.84 2
+pin in m4 [expr {$cf(x) - 4.0}] $track(in) 3
+pin out m4 [expr {$cf(out) - 4.0}] $track(out) 4
+pin vref m3 $pair(vref) [expr {$pair(top) + 1.0}] 5
+pin ib m2 $bias(ib) 81.0 6
+pin pz m3 $leak(pz) 110.0 7
+net_label filt m3 $pair(filt) [expr {$pair(top) - 4.0}]
+net_label tail m3 $pair(tail) 90.0
+net_label tailr m3 $pair(tailr) 90.0
+net_label fr m3 $pair(fr) 90.0
+net_label ib3 m2 $tail(ib3) 40.0
+
+select top cell
+drc on
+drc check
+drc catchup
+puts "MAGIC_DRC [drc list count total] [drc listall why]"
+save achrun_feedback
+gds write achrun_feedback.gds
+quit -noprompt
