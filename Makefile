@@ -63,37 +63,34 @@ main: ctrl
 	signoff sim signoff/achrun.toml transfer --corner tt
 
 # Recorded runs outside CI, for doc/corners.rst: each bench's results table at every crossing, the
-# pedestal over 200 samples, and the over-range run
+# pedestal over 200 samples, and the over-range run. `make -j8 crossings` runs them side by side.
 CROSSINGS := ss_fastrc_0c ff_slowrc_70c_1v08 ss_0c_1v32 fs_0c_1v08 sf_70c_1v08
 CROSSING_BENCHES := startup pedestal droop csa_loop shaper_loop peaking enc tail
 TRANSFER_CROSSINGS := ss_fastrc_0c ff_slowrc_70c_1v08
 RECORD := build/record
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(bench).%)) \
+	$(TRANSFER_CROSSINGS:%=transfer.%)
 
-crossings: $(CROSSING_BENCHES:%=crossing-%) crossing-transfer
-	cat $(sort $(wildcard $(RECORD)/crossings/*.md)) > $(RECORD)/crossings.md
+crossings: $(CROSSING_RUNS:%=$(RECORD)/crossings/%.md)
+	cat $^ > $(RECORD)/crossings.md
 
-crossing-transfer: override CROSSINGS := $(TRANSFER_CROSSINGS)
-crossing-%: all
-	mkdir -p $(RECORD)/crossings
-	for corner in $(CROSSINGS); do \
-		rm -f $(RECORD)/crossings/$*.$$corner.md; \
-		signoff sim corners/crossings.toml $* --corner $$corner > $(RECORD)/crossings/$*.$$corner.log 2>&1; \
-		{ echo "$* at $$corner"; echo; cat build/signoff/crossings.sim.$*/spec/table.md; echo; } \
-			> $(RECORD)/crossings/$*.$$corner.md || echo "$* at $$corner: no table, see its log"; \
-	done
+pedestal-200: $(RECORD)/pedestal200/pedestal.ss_0c.md $(RECORD)/pedestal200/pedestal.ss_70c.md
+	cat $^ > $(RECORD)/pedestal200.md
 
-pedestal-200: all
-	mkdir -p $(RECORD)
-	for corner in ss_0c ss_70c; do \
-		signoff sim corners/pedestal200.toml pedestal --corner $$corner > $(RECORD)/pedestal200.$$corner.log 2>&1; \
-		cp build/signoff/pedestal200.sim.pedestal/spec/table.md $(RECORD)/pedestal200.$$corner.md; \
-	done
+overrange: $(RECORD)/overrange/overrange.ss_0c.md $(RECORD)/overrange/overrange.ff_70c.md
+	cat $^ > $(RECORD)/overrange.md
 
-overrange: all
-	mkdir -p $(RECORD)
-	for corner in ss_0c ff_70c; do \
-		signoff sim corners/overrange.toml overrange --corner $$corner > $(RECORD)/overrange.$$corner.log 2>&1; \
-	done
+# One bench at one corner: its log, and its results table or a line that says there is none
+$(RECORD)/crossings/%.md: CONFIG := corners/crossings.toml
+$(RECORD)/pedestal200/%.md: CONFIG := corners/pedestal200.toml
+$(RECORD)/overrange/%.md: CONFIG := corners/overrange.toml
+$(RECORD)/%.md: all
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) $(basename $(*F)) --corner $(subst .,,$(suffix $(*F))) \
+		--out $(RECORD)/runs/$* > $(RECORD)/$*.log 2>&1; \
+	{ echo "$(basename $(*F)) at $(subst .,,$(suffix $(*F)))"; echo; \
+	  cat $(RECORD)/runs/$*/spec/table.md 2>/dev/null || echo "no table: see $(RECORD)/$*.log"; \
+	  grep "^$(basename $(*F)) " $(RECORD)/$*.log; echo; } > $@
 
 # The tests that CI runs
 test: ctrl
