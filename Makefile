@@ -58,6 +58,10 @@ build/reduced/%.spice: build/gds/%.gds cells/%.spice layout/reduce_extracted.py
 	mkdir -p build/reduced
 	$(PYTHON) layout/reduce_extracted.py build/extracted/$*.spice -o $@
 
+# Layout plot for the design note (committed)
+doc/core_layout.png: $(CORE:%=build/gds/%.gds) layout/plot.py
+	$(PYTHON) layout/plot.py -o $@
+
 # Main job: the whole channel converting 0, 2, 4, 8 and 16 fC at the typical corner
 main: ctrl
 	signoff sim signoff/achrun.toml transfer --corner tt

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reading it against the specification and
 working concrete cases through it: headroom, range, stability and start-up at the worst corner,
 the logic's sequence, the budgets and the CPU time of the longest run. Each fault found had to
-come with the case that shows it. A second reading of the plan added S1 and S2. The table keeps
-the result; where a covering run is not built yet, the item stands in signoff/pending.
+come with the case that shows it. A second reading of the plan added S1 and S2, and a reading of
+the first landed channel (its cells, benches and CI run, with block runs at one corner) added M1
+to M4. The table keeps the result; where a covering run is not built yet, the item stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +60,7 @@ the result; where a covering run is not built yet, the item stands in signoff/pe
      - medium
      - A slow baseline holder removes the amplifier's offset, so only the holder's own reaches
        the pedestal.
-     - lv_pedestal_sigma at ss_0c and ss_70c; the 200-sample run is not built yet
+     - lv_pedestal_sigma at ss_0c and ss_70c; make pedestal-200 (doc/corners.rst)
    * - R7
      - At ss, 1.08 V, 0 C both halves of the CMOS switch are near threshold mid-range, and a
        sample on a slope lags by a level-dependent amount.
@@ -73,8 +75,8 @@ the result; where a covering run is not built yet, the item stands in signoff/pe
      - Whole-channel decks hold rst_n low from t = 0, give nodesets for the CSA input and the
        reset's filter node, and void the run when the CSA baseline at the first trigger is more
        than 20 mV from vref_csa.
-     - transfer and convert8 print the CSA baseline; the over-range recovery run is not built
-       yet
+     - transfer and convert8 print the CSA baseline; make overrange at ss_0c and ff_70c
+       (doc/corners.rst)
    * - S1
      - vref_sh is only 1 uA through 50 kohm, so a shaper that returns R1 and R3 to it moves it
        with about half of the signal, which cuts the gain at the sample and moves the peak. It
@@ -97,3 +99,35 @@ the result; where a covering run is not built yet, the item stands in signoff/pe
        is 10 us, set by the shaper's own tail and the holder's response to the pulse.
      - event_spacing (project row): 16 fC, then 0 fC and 8 fC each 10 us later; transfer
        converts its five charges 10 us apart
+   * - M1
+     - The 10 us event spacing rests on the pole-zero replica, whose devices and the reset pair
+       were single mismatch draws. It held: over 20 samples at ss_0c a 16 fC event left -2.3 to
+       4.8 LSB at the next event's hold instant 10 us later.
+     - medium
+     - The replica drains through a common-gate fold instead of a mirror, its tail shares a
+       large unit with the reset's tail (ratio six), and the pair is larger. At 10 us the slow
+       corners still miss, mainly from the shaper's own tail, so the stated minimum event
+       spacing is 20 us, which holds in every sample.
+     - event_spacing_mismatch (10 us, unmet and listed in signoff/pending with three attempts)
+       and event_spacing_mismatch_20us, 20 samples at ss_0c and ss_70c (project rows)
+   * - M2
+     - The CSA cascode xm3 left saturation hot: 90 mV of Vds against 133 mV of Vdsat at ff_70c,
+       and the 8 fC held amplitude 2.1 LSB below the line from 0 to 16 fC.
+     - medium
+     - The cascode gate comes from a quarter-size replica of xm3 on a resistor carrying a copy
+       of the bias current, and vref_csa is a resistor drop that rises with temperature.
+     - csa_cascode_margin (csa_loop, every corner) and held_linearity_8fc (peaking, every
+       corner), project rows
+   * - M3
+     - csa_loop printed only the phase margin, which passes a CSA whose loop gain has
+       collapsed.
+     - low
+     - csa_loop prints the loop gain at 1 MHz. The case arose in this work: a larger replica
+       pair cut it to 4.7 dB with 20 pF, and the pair was made small again.
+     - csa_loop_gain_1mhz, at least 6 dB with 2 pF and 20 pF at every corner (project row)
+   * - M4
+     - enc's noise analysis converged only from the state that its transient left.
+     - low
+     - Nodesets on the front end's slow nodes; the noise runs from a plain operating point,
+       and the transient's baselines must lie within 1 mV of it.
+     - enc at every corner

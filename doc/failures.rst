@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what was changed. They are in the order met, and every
-figure comes from schematic simulations.
+Each note gives what failed, why, and what was changed. They are in the order met. Figures up
+to the section on corners and mismatch come from schematic simulations; later ones say where
+they come from.
 
 Charge amplifier and reset
 --------------------------
@@ -163,3 +164,93 @@ Loose settings miscounted
    reltol = 1e-3 with a 5 ns step and KLU gave wrong counts in a transistor-level logic run.
    The power deck uses a 1 ns step with that tolerance, and the co-simulated decks were checked
    against 1e-4 (the same five codes at tt).
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+CSA cascode out of saturation hot
+   The cascode xm3 took its gate from a long NMOS diode in strong inversion, and vref_csa was
+   the Vgs of another NMOS diode. Hot, the weak-inversion cascode's Vgs fell faster than the
+   diode's, so the fold node rose to 0.34 V while vref_csa fell with the NMOS threshold, and an
+   operating point of the csa_loop netlist gave xm3 a Vds 43 mV below its Vdsat at ff_70c and
+   41 mV below at ff, 1.08 V, 70 C. The cascode gate now comes from a quarter-size copy of xm3
+   whose source sits on 270 kohm carrying 1 uA, so the fold node follows the bias current, and
+   vref_csa is 0.5 uA through 880 kohm of rppd, which rises with temperature as the saturation
+   voltages do. The PMOS load cascode gets the same replica from vdd. In the same operating
+   point xm3 keeps 52 to 90 mV above its Vdsat at the four corners and the five crossings
+   (schematic), and the 8 fC held amplitude sits within 0.26 LSB of the line from 0 to 16 fC.
+
+Pole-zero replica over mismatch
+   The replica that cancels the reset's tail was one draw each of a small pair, a 1 um2 PMOS
+   mirror and a 12x tail beside a single 8 um2 tail device. Over 20 samples at ss_0c a 16 fC
+   event left the shaper output between -2.3 and 4.8 LSB at the hold instant of an event 10 us
+   later (sigma 1.5 LSB), where the row allows 0.5 LSB. A run with one device changed by 5% at
+   a time showed the mirror (12.6 LSB for 100%) and the tail ratio (14 LSB for 100%) as the
+   main causes. Three attempts followed, listed in signoff/pending with their figures. The
+   mirror is now a PMOS common-gate fold with no gain error, the tail and its replica share a
+   1u/128u unit (4 and 24 units, 512 um2 for the main tail), and the replica ratio is six, so
+   C1 is 1.6 pF. The sigma fell to about 0.25 LSB, but the shaper's own tail (its x e^-x term
+   at G = 23) leaves about 0.5 LSB at 11 us when the RC product is 20% long, so 10 us still
+   fails at the slow corners. Events 20 us apart hold in every sample; the stated minimum event
+   spacing is now 20 us.
+
+Narrow unit in the tail mirror
+   A first attempt at larger tail devices drew them 4u/32u at the W/L of the old 1u/8u unit.
+   The wider device has no narrow-width rise of threshold, so its diode sat at a Vgs of 11 to
+   38 mV, below saturation, and the tail carried 4.7 nA instead of 2 nA at ff_70c. The unit is
+   now 1u/128u, whose diode sits at 65 to 150 mV.
+
+Fold starved at the fast hot corners
+   The fold's standing current first came from a mirror of the bias chain with a 1u/88u
+   device, while the replica tail came from the 4u/32u unit. The two follow the corners
+   differently, and at ff, 1.08 V, 70 C the replica's xmr1 took more than the fold's source,
+   which left the common-gate device off. The fold's source is now ten units of the PMOS that
+   also feeds the tail diode, 1.2 to 1.6 times the replica tail at every corner.
+
+DC left on pz by the fold
+   The fold's standing current is taken out of pz again by an NMOS sink. Made from the bias
+   chain's 1u/8u units, the sink differed from the source by 25%, because the units saw drain
+   voltages 0.6 V apart, and the 6 nA left over moved pz by 3 mV, which the amplifier's gain of
+   23 puts beyond the holder's trim range. The sink's diode is now fed through a copy of the
+   fold unit and a copy of the common-gate device, so each unit sees the drain voltage of its
+   counterpart; 0.1 to 2 nA remains over the corners and crossings (schematic).
+
+CSA loop gain lost to the replica's gates
+   Matching the replica pair with 12 units of 1u/33u hung 0.5 pF of gate on the CSA output,
+   and the loop gain at 1 MHz with 20 pF fell from 10.8 dB to 4.7 dB at tt (csa_loop,
+   schematic), the failure the review's case M3 describes. The main pair is 1u/33u and the
+   replica's units 0.3u/10u again, which gives 10.3 dB; the pair's offset costs less than the
+   tail ratio.
+
+Pole-zero ratio retuned
+   Each change of the replica or of the CSA's load moved the residual tail at 10 us by up to
+   1.3 LSB at tt, because the exact replica no longer hid a mirror loss. C1 and R1 were set by
+   simulation for a tail near zero at tt 10 us after 16 fC, with R1 C1 kept, and R1 to R3
+   were shortened by 2% so that the held value stays within 2.5% of the peak at ss_70c.
+
+vref_sh coupled to the shaper's output in the layout
+   The shaper's first layout ran the vref track between the hts and fb tracks of one channel,
+   5.6 fF from fb, and on the extracted core vref_sh moved by 0.25 mV during a 16 fC pulse
+   (peaking at tt, row vref_sh_quiet at most 0.1 mV). The track order now puts vref between
+   refb and vss, and the row reads 0.07 mV at tt on the extracted core.
+
+Extracted core too slow to simulate
+   Magic's netlist of the core holds every MOS finger and capacitor unit as a device, every
+   rppd segment as a device, and every rppd body as a floating net. The peaking deck took 2 min
+   instead of 18 s and the whole-channel decks 2.5 times as long, beyond CI's time. The reduced
+   netlist (layout/reduce_extracted.py) drops the floating bodies, joins series segments into
+   three sections and merges parallel devices. On the peaking, enc, csa_loop and shaper_loop
+   benches at tt its figures lie within 0.2% (0.4 degree of phase margin) of the full
+   extraction's, and convert8 reads the same code.
+
+Magic runs that reuse an old cell
+   Magic exits with 0 when a layout script fails, and a second run loaded the .mag that the
+   first had saved, whose generated subcells were never written, so the GDS was stale or
+   empty. The scripts delete their own .mag before loading, and the Makefile runs Magic in an
+   empty folder and stops when its log shows an error or no GDS comes out.
+
+Noise analysis from a plain operating point
+   enc's .noise converged only after the transient had left its state; from an operating point
+   alone it stopped with too many iterations. The deck now gives nodesets for the twelve slow
+   nodes of the front end, runs the operating point and the noise first, and voids the run when
+   the transient's baselines differ from that operating point by more than 1 mV.

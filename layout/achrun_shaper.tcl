@@ -141,7 +141,7 @@ set railB 37.4
 set railA 51.4
 tracks C 30.1 {vh hsrc d2 d1 out bd1 bd2 refb vbp ib}
 tracks B 44.8 {vbhp hts vbh vbp ts out bts refb d2}
-tracks T 58.8 {vh hd1 hts fb bd1 bd2 d1 d2 fbk pz hsrc refb vref vss}
+tracks T 58.8 {fb d1 d2 fbk pz vh hd1 bd1 bd2 hsrc hts vss vref refb}
 
 # Holder load and holder bias stacks
 mos xhl sg13_lv_nmos 8.0 1.35 0.3 60 1 4
@@ -319,7 +319,7 @@ foreach name {xp_d1 xp_d2} {dummy $name $railA}
 # each rppd cell gets its own EXTBlock, and two of them must stay 0.31 um apart.
 set top 57.8
 set rz [resistor xrz 123.25 $top 70.0 1]
-set lr1 68.74
+set lr1 67.26
 set r1 [resistor xr1 125.75 $top $lr1 15]
 set r3 [resistor xr3 141.61 $top 75.13 1]
 set r2 [resistor xr2 142.95 $top 74.64 22]
@@ -352,7 +352,7 @@ via 6.45 [expr {$cy - 63.1}] metal4 metal6
 via 2.6 [expr {$cy - 62.0}] metal4 metal5
 
 # C1: in on the TopMetal1 bar above, pz on the Metal5 bar below
-set unit 16.34
+set unit 16.52
 set pitch [expr {$unit + 1.8}]
 set cx [expr {128.8 + $pitch - 0.3}]
 set cy [expr {69.0 + $pitch + 0.6}]
