@@ -63,7 +63,7 @@ doc/core_layout.png: $(CORE:%=build/gds/%.gds) layout/plot.py
 	$(PYTHON) layout/plot.py -o $@
 
 # Main job: the whole channel converting 0, 2, 4, 8 and 16 fC at the typical corner
-main: ctrl
+main: all
 	signoff sim signoff/achrun.toml transfer --corner tt
 
 # Recorded runs outside CI, for doc/corners.rst: each bench's results table at every crossing, the
@@ -76,13 +76,19 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(bench).%)) 
 	$(TRANSFER_CROSSINGS:%=transfer.%)
 
 crossings: $(CROSSING_RUNS:%=$(RECORD)/crossings/%.md)
-	cat $^ > $(RECORD)/crossings.md
+	mkdir -p doc/record
+	{ echo "# Crossings: written by make crossings on commit $$(git rev-parse --short HEAD)"; echo; cat $^; } \
+		> doc/record/crossings.md
 
 pedestal-200: $(RECORD)/pedestal200/pedestal.ss_0c.md $(RECORD)/pedestal200/pedestal.ss_70c.md
-	cat $^ > $(RECORD)/pedestal200.md
+	mkdir -p doc/record
+	{ echo "# Pedestal over 200 samples: written by make pedestal-200 on commit $$(git rev-parse --short HEAD)"; \
+	  echo; cat $^; } > doc/record/pedestal200.md
 
 overrange: $(RECORD)/overrange/overrange.ss_0c.md $(RECORD)/overrange/overrange.ff_70c.md
-	cat $^ > $(RECORD)/overrange.md
+	mkdir -p doc/record
+	{ echo "# Over-range run: written by make overrange on commit $$(git rev-parse --short HEAD)"; \
+	  echo; cat $^; } > doc/record/overrange.md
 
 # One bench at one corner: its log, and its results table or a line that says there is none
 $(RECORD)/crossings/%.md: CONFIG := corners/crossings.toml

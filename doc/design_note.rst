@@ -1,41 +1,42 @@
 achrun design note
 ==================
 
-achrun reads one n-in-p strip of 10 pF and converts its charge to an 8-bit Wilkinson code. This
-note explains the first complete circuit: every block as sg13_lv transistors, cap_cmim and rppd,
-wired to the synthesised control logic, judged on schematic netlists with estimated wire loads.
-Nothing is drawn yet. Figures name the bench that made them (``signoff sim signoff/achrun.toml
-BENCH --corner C`` on this revision) and all come from the schematic; the full table is in the
-README.
+achrun reads one n-in-p strip of 10 pF and converts its charge to an 8-bit Wilkinson code. Every
+block is sg13_lv transistors, cap_cmim and rppd, wired to the synthesised control logic. The
+CSA, its feedback and the shaper are drawn in Magic and every channel bench simulates their
+extraction; the bias, reference, hold switch, run-down sink and comparator are still schematics
+with estimated wire loads. Unless a figure names another run, it comes from CI's run of the
+configurations in signoff/ (the README's table) on the extracted core; block figures name the
+bench and corner that made them (``signoff sim signoff/achrun.toml BENCH --corner C`` on this
+revision).
 
 Signal path
 -----------
 
 A charge Q arriving on the strip pulls the CSA input down, and the CSA output steps up by Q/Cf
-with Cf = 250 fF (64 mV at 16 fC in theory, 58 mV in a scratch run of the spacing deck at tt). The CSA is a PMOS-input
-folded cascode (input 320u/0.5u at 76 uA, fold sink 80 uA, cascode branch 4 uA) with its output
-baseline at vref_csa, about 0.43 V, set by a Krummenacher reset. The reset's 1.6 nA tail gives a
-large-signal decay time of 16 us (peaking, tau_f_us) and takes the strip's 0.2 nA with a 7.5 mV
-shift of the baseline (csa_shift_mv).
+with Cf = 250 fF (32 mV at 8 fC in theory, 30 mV in the peaking run at tt). The CSA is a
+PMOS-input folded cascode (input 320u/0.5u at 76 uA, fold sink 80 uA, cascode branch 4 uA)
+with its output baseline at vref_csa, 0.39 to 0.51 V over the corners, set by a Krummenacher
+reset. The reset's tail of about 2 nA gives a large-signal decay time of 11 us at tt (peaking,
+tau_f_us) and takes the strip's 0.2 nA with a shift of the baseline of about 5 mV
+(csa_shift_mv).
 
-The shaper is a non-inverting CR-RC stage: C1 (3.46 pF) and R1 (250 kohm) at the amplifier's
-non-inverting input, R2 (0.87 Mohm) parallel C2 (1 pF) in its feedback and R3 (39 kohm) from the
-inverting input, so G = 1 + R2/R3 = 23. A step V at the CSA gives V e^-x (1 + (G-1) x) with x = t
-over the shaping time, which peaks at x = (G-2)/(G-1). The peak at the hold node comes 1.00 us
-after the charge at tt and 0.83 to 1.22 us over the corners (peaking, tpeak_us). For 8 fC it is
-224 mV at tt.
+The shaper is a non-inverting CR-RC stage: C1 (1.6 pF) and R1 (521 kohm) at the amplifier's
+non-inverting input, R2 (0.85 Mohm) parallel C2 (1 pF) in its feedback and R3 (38 kohm) from the
+inverting input, so G = 1 + R2/R3 = 23. A step V at the CSA gives V e^-x (1 + (G-1) x) with x =
+t over the shaping time, which peaks at x = (G-2)/(G-1). The peak at the hold node comes about
+1.0 us after the charge at tt and 0.81 to 1.19 us over the corners. R1 and R3 return to a
+unity-gain buffer of vref_sh inside the shaper, because vref_sh itself has 50 kohm behind it.
 
-The amplifier is a two-stage Miller amplifier with a PMOS pair in weak inversion, drawn as two
-halves each so that it can be laid ABBA, with its wells on the common source. Its loop, broken
-between the output and the CR-RC network, has 61 to 67 degrees of phase margin over the corners
-with the hold switch and capacitor on its output (shaper_loop).
+The amplifier is a two-stage Miller amplifier with a PMOS pair in weak inversion, drawn ABBA,
+with its wells on the common source. Its loop, broken between the output and the CR-RC network,
+has more than 60 degrees of phase margin at every corner with the hold switch and capacitor on
+its output (shaper_loop).
 
-The control holds the pulse 39 to 40 clocks after the trigger, depending on the trigger's phase,
-and the held value lies within 2.3% of the peak at every corner (peaking, held_vs_peak_pct, with
-the hold at 39.5 clocks). Two clocks later a 400 nA cascoded sink, steered from a dump node, runs
-the 4 pF hold capacitor down at 2.5 mV a clock, and an 8-bit counter runs until the comparator's
-output, through a two-flop synchroniser, falls. The comparator compares hold with vth, and its
-delay on the ramp (50 to 74 ns) and the synchroniser add about 4 codes.
+The control holds the pulse 39 to 40 clocks after the trigger, and the held value lies within
+2.5% of the peak at every corner (peaking, held_vs_peak_pct). Two clocks later a 400 nA
+cascoded sink, steered from a dump node, runs the 4 pF hold capacitor down at 2.5 mV a clock,
+and an 8-bit counter runs until the comparator's output, through a two-flop synchroniser, falls.
 
 Threshold-referenced baseline
 -----------------------------
@@ -43,24 +44,27 @@ Threshold-referenced baseline
 achrun_ref mirrors the bench's 1 uA reference current into a pedestal current of 1 uA that flows
 from vref_sh through R_ped = 50 kohm into the vth pin, so vref_sh = vth + 50 mV wherever the
 bench's source impedance puts vth. The shaper's baseline holder forces the shaper output to
-vref_sh at DC, so the pedestal is I_ped R_ped C_hold / (I_rd T_clk) plus the synchroniser's count:
-24 codes at tt and 20 to 28 codes over the corners (transfer), and the gain rests on the ratios
-C_hold/Cf and I_rd/iref and on G. At tt the transfer run reads 24, 47, 69, 115 and 206 codes for
-0, 2, 4, 8 and 16 fC.
+vref_sh at DC, so the pedestal is I_ped R_ped C_hold / (I_rd T_clk) plus the synchroniser's
+count, and the gain rests on the ratios C_hold/Cf and I_rd/iref and on G.
 
 The holder is a PMOS OTA on 2 nA, integrating on 20 pF, whose output trims the balance of the
-amplifier's first stage through a degenerated NMOS (0.35 uA, 300 kohm). Trimming the first
-stage rather than the signal nodes keeps the trim's noise off the signal path, and the holder's
-own offset is what reaches the pedestal: 1 mV sigma, against 1.6 mV for the comparator. The
-pedestal sigma over 20 seeds is 0.8 to 1.0 LSB at the corners (pedestal).
+amplifier's first stage through a degenerated NMOS (0.35 uA, 300 kohm). Its own offset is what
+reaches the pedestal. The pedestal sigma over 20 seeds is about 1.1 LSB at the slow corners
+(pedestal), and over 200 seeds it is recorded in doc/corners.rst.
 
-The plan returned R1 and R3 to vref_sh itself. That node has 50 kohm behind it and would follow
-about half of the signal, so R1 and R3 return instead to a unity-gain buffer of vref_sh inside
-the shaper (1 uA tail, 4 uA output). The holder keeps the unbuffered vref_sh as its reference,
-so the buffer's offset does not reach the pedestal, and its pair has its wells on vdd, because
-with them on the common source the pulse on the holder's other input coupled 12 mV into vref_sh.
-vref_sh now moves by 0.04 mV during a 16 fC pulse after its first 300 ns (peaking,
-vref_sh_swing_mv), and by about 0.8 mV for 50 ns at the charge's edge (vref_sh_edge_mv).
+The CSA's cascode headroom
+--------------------------
+
+The NMOS cascode xm3 of the CSA must keep its Vds above its Vdsat from ss at 0 C to ff at 70 C,
+while the fold node must stay above the fold sink's Vdsat. Both saturation voltages grow with
+temperature, so the two levels are made to follow it. The cascode's gate comes from a
+quarter-size copy of xm3 (xmb5) whose source sits on 270 kohm carrying 1 uA from the bias, so
+the fold node is that drop, about 0.27 V at tt. vref_csa, the output baseline, is 0.5 uA through
+880 kohm in achrun_bias. The beta multiplier's current is proportional to absolute temperature
+over its own rppd, so both levels are resistor ratios that rise with temperature, and neither
+depends on a threshold voltage. The PMOS load cascode gets the same replica from vdd. In
+csa_loop xm3 keeps 64 to 90 mV of margin at the corners and the crossings, and the 8 fC held
+amplitude sits within 0.42 LSB of the line from 0 to 16 fC everywhere (peaking).
 
 Pole-zero network and event spacing
 -----------------------------------
@@ -68,20 +72,106 @@ Pole-zero network and event spacing
 The CSA's reset decay is not an exponential at large signals, because the Krummenacher pair
 saturates, so a passive pole-zero resistor cannot cancel it. As in ASTRA (A novel fully depleted
 monolithic active CMOS microstrip sensor, section 5.2), a replica of the reset current drives the
-shaper's input node: a replica pair at 12 times the tail, and mirrors of the reset's slow path,
-source 12 times the reset current into the node between C1 and R1. C1 is 3.46 pF, 12 times the
-replica's effective Cf found by simulation, so the shaper sees the detector's current and not
-the reset's.
+shaper's input node pz, between C1 and R1. A replica pair on six times the reset's tail copies
+the fast part, and a copy of the leakage source, six times xmk4 on the same slow gate, copies the
+slow part. C1 is six times the replica's effective Cf, set by simulation on the extracted core.
 
-What is left after an event is the shaper's own tail, which is long for G = 23, and the
-holder's response to the pulse; together they leave the shaper output 0.35 mV low 10 us after
-16 fC in a hand-run copy of the peaking deck. A 16 fC event moves the
-baseline at the next event's hold instant 10 us later by -0.10 LSB at tt (spacing,
-tail_first_lsb), and by -0.51 LSB 20 us later, where the holder's slow drift remains
-(tail_second_lsb). In that run the 0 fC and 8 fC events that follow the 16 fC event read 24 and
-115 codes, as they do alone in the transfer run, so the minimum event spacing is 10 us. The
-logic accepts a new trigger once a conversion ends, at most 7.5 us after its trigger, so the
-spacing is a requirement on the beam monitor's trigger.
+The replica pair's drain cannot sit on pz, which is about 0.35 V while the pair's tail sits at
+0.2 to 0.42 V, so xmr1 drains into a PMOS common-gate stage (xmr8 sources 1.2 to 1.6 times the
+replica tail into the fold node, xmr9 passes what xmr1 leaves to pz). A common-gate stage has no
+gain error, where a mirror of nA currents cannot be both fast and matched. The fold's standing
+current is taken out of pz again by an NMOS sink whose diode is fed through copies of the fold's
+own devices, so that the sink and the source see the same drain voltages.
+
+The cancellation rests on the ratio of the replica's tail to the reset's tail. Both are drawn
+from one unit, 1u/128u (the reset's tail four units, 512 um2, the replica's 24 units), in one
+common-centroid array with the diode that feeds them. The unit is long and narrow on purpose: a
+wide unit sits at a Vgs of a few tens of mV at these currents, where the diode is no longer
+saturated. Over 20 mismatch samples the tail of a 16 fC event at the hold instant of an event
+10 us later spreads with a sigma of about 0.25 LSB, but at the slow corners its mean is 0.4 to
+0.7 LSB (tail). Most of that is the shaper's own tail: the x e^-x term of a CR-RC stage with
+G = 23 still holds about 0.3% of the peak at 11 us when the R C product is 20% long. The
+10 us row therefore stays unmet after three recorded attempts (doc/failures.rst and
+signoff/pending), and the channel's minimum event spacing is 20 us, at which every sample lies
+within 0.5 LSB at ss_0c and ss_70c (event_spacing_mismatch_20us). At tt the tail 10 us after
+16 fC is near zero, and the whole channel reads the tail at the next hold instant within 0.5 LSB
+(spacing, event_spacing).
+
+An over-range event of 100 fC reads 255 with ovf set, and the logic converts every later event.
+The CSA output clips (near 0.75 V at ss_0c and 0.93 V at ff_70c) and recovers at the reset's
+full tail current. The over-range recovery time, from the charge until the shaper output stays
+within half a step of its baseline, is about 19 us at ss_0c, where 8 fC events 20 and 30 us
+later read within one code of a lone one. At ff_70c it is longer than 20 us: the shaper output
+still sits 2.6 steps low 19 us after the charge and the later 8 fC events read two codes low.
+This is listed as a design failure (make overrange, doc/corners.rst).
+
+The drawn core
+--------------
+
+The core is one column in signal order: the CSA (171 x 76 um) with its input device along the
+edge that faces the input pad, the feedback (145 x 171 um), and the shaper (193 x 236 um) with
+its capacitors along the far side. No top level is drawn, so the wires between the blocks keep
+their estimated loads in cells/achrun_channel.spice and the benches' front end (20 fF on the
+input and on pz, 10 fF on the CSA output, 20 fF on the shaper output).
+
+.. image:: core_layout.png
+   :alt: The three drawn cells of the core stacked as a column, CSA at the top
+
+Each script in layout/ places the kit's generators by coordinates and wires them by hand
+(``make layout``). The matched groups are drawn as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - group
+     - arrangement
+   * - CSA input device xm1
+     - one row of 128 fingers of 2.5/0.5 um along the top edge, in an n-well tie ring to vdd
+       inside a p+ substrate ring to vss; the in wire is a 3 um stub
+   * - CSA fold-sink mirror
+     - one row of 2.5/2 um fingers: dummies, eight of xm2, xmb1, eight of xm2, dummies
+   * - CSA load mirror
+     - xmb3, xm5 and xmb4 as one row of 1/2 um fingers, drains B A B C B A B, dummies at the
+       ends
+   * - CSA cascode replicas
+     - xmb5 beside xm3's fingers and xmb7 beside xm4's, same orientation, dummies at the ends
+   * - reset tail and replica tail
+     - one column of 34 rows of 1u/128u, mirror-symmetric: xmt's four and the diode's four
+       units spread among the replica's 24, dummies at both ends
+   * - Krummenacher pair and replica pair
+     - one column: the replica's 12 + 12 units in the order 2 1 1 2 ... mirrored about the main
+       pair xmk1, xmk2 at the centre, dummies at both ends
+   * - leakage sources
+     - xmk3 and xmk4 at the centre of xmr4's six units, dummies at the ends
+   * - fold devices
+     - xmf2, xmf3, xmf5 and the ten units of xmr8 in one column centred on its middle row; xmf6
+       at the centre of xmr6's ten units
+   * - shaper input pair
+     - ABBA of w 5 l 1 nf 2 halves in one n-well on ts, dummies on ts at both ends
+   * - shaper mirror load, buffer pair and load, holder pair
+     - ABBA of two halves each, with dummies; the holder load (0.3 um wide) as a stack
+   * - R2 and R3
+     - straight 0.5 um segments in one direction, R3 beside R2's first segment
+
+The script-drawn resistors are straight rppd segments in series, because Magic's snake form does
+not extract correctly; the schematics list the same segments. Capacitor arrays are joined with
+each script's own Metal5 and TopMetal1 bars, because the generator leaves the columns of an
+array apart.
+
+Simulating the extraction
+-------------------------
+
+Magic's netlist of the core writes every MOS finger, capacitor unit and rppd segment as a device
+of its own, and every rppd body as a floating net tied to ground through 1e15 ohm. Simulated as
+it is, the peaking deck took about seven times as long as on the schematics. The channel
+simulates a reduced netlist instead (layout/reduce_extracted.py, set as each cell's extracted
+netlist in signoff/): floating bodies are dropped with their capacitors, each series resistor
+becomes three sections of the same resistance with the wiring capacitance of its inner nodes
+shared between their ends, and parallel devices become one instance with m. On the peaking,
+enc, csa_loop and shaper_loop benches at tt its figures lie within 0.2% of the full extraction's
+(0.4 degree of phase margin), and convert8 reads the same code. signoff checks that the reduced
+netlist matches the schematic and holds Magic's capacitance.
 
 What changed from ASTRA, and why
 --------------------------------
@@ -95,29 +185,26 @@ Stack height
    ASTRA's high thresholds forced an output buffer after its CSA and few devices in a stack
    (section 5.2, and section 5.4.2 for its folded cascode). The sg13_lv devices have thresholds
    of 0.25 to 0.4 V, so the CSA is a four-device folded cascode: fold sink, NMOS cascode, and a
-   cascoded PMOS load. The fold node sits at 0.27 V and the output at 0.43 V; each device keeps
-   its Vds above its saturation voltage at ss, 1.08 V, 0 C. The NMOS have an Early voltage of
-   only 2 to 3 V, so the open-loop gain is about 60 dB, and about 5% of the charge gain is lost
-   with 10 pF.
+   cascoded PMOS load, with each level derived from a replica as described above. The NMOS have
+   an Early voltage of only 2 to 3 V, so the open-loop gain is about 60 dB, and a few percent of
+   the charge gain is lost with 10 pF.
 
 Baseline and swing at 1.2 V
    ASTRA set its shaper baseline at 870 mV and charged the hold capacitor up towards a 0.9 V
    threshold (sections 5.3 and 5.5). achrun puts the baseline at 0.35 V and runs down towards vth
    = 0.30 V, so a 16 fC pulse can rise to about 0.8 V within 1.08 V, and the sink needs only
-   0.25 V at the bottom of its run. The CSA baseline is 0.43 V rather than ASTRA's 400 mV,
-   because the fold sink and its cascode need it at ss_0c.
+   0.25 V at the bottom of its run.
 
 Switch leakage hot
    ASTRA held 0.3 pF with up to 30 pA of parasitic current (section 5.3.3). achrun holds on 4 pF
    and runs down with 400 nA, so 0.5 LSB is 0.78 nA on the hold node. No gate that is on during
    the hold sits on that node, the comparator's hold-side gate is 4 um^2, and the switch is
-   without dummies. The hold-node current at ff_70c is 67 pA and the droop over 6.4 us 0.04 LSB
-   (droop).
+   without dummies (droop).
 
 Cascode headroom slow and cold
-   The cascode gates of the CSA and of the run-down sink come from diodes that track the
-   devices' thresholds, and vref_csa is the Vgs of an NMOS diode, so the headroom follows the
-   thresholds to ss_0c. The fold sink's gate is filtered by 1 Mohm on a 40 pF MOS capacitor,
+   The cascode gates of the CSA come from replicas of the cascodes on resistor drops, and those
+   of the run-down sink from diodes that track the devices' thresholds, so the headroom holds
+   from ss_0c to ff_70c. The fold sink's gate is filtered by 1 Mohm on a 40 pF MOS capacitor,
    because a 16 times mirror of a noisy diode otherwise dominates the noise.
 
 Converter
@@ -127,44 +214,36 @@ Converter
 Departures from the plan
 ------------------------
 
-G is 23 rather than 19, because the CSA loses about 10% of its charge gain (open-loop gain and
-the load of R1) and the amplifier's bandwidth another 7%; the 16 fC span is 182 codes at tt and
-170 at ff_70c (transfer).
-vref_csa is 0.43 V rather than 0.35 V, for the fold sink and cascode. achrun_feedback has a port
-pz, which carries the pole-zero replica's current to the shaper, and achrun_shaper has pz and a
-port fb, the end of R2 and C2, which the channel ties to out; the pair is the shaper's loop
-break for shaper_loop, because a bench cannot open a loop inside a cell. The reference buffer is
-part of achrun_shaper. The control counts code from the start of the run-down with a synchroniser
-count of 2 and shows code once done (77 kit cells).
-
-Wire loads
-----------
-
-Every cell carries the kit's cparasitic elements on the nets whose load matters, estimated at
-0.1 fF per um of metal from a floorplan guess: 100 to 300 um for nets between blocks (10 to
-30 fF), 40 to 100 um inside a block (4 to 10 fF), 200 um on the CSA input and on the shaper's
-reference returns, and 150 um for each control line between the logic and the analog blocks.
-They are replaced by extraction when the core is drawn.
+G is 23 rather than 19, because the CSA loses part of its charge gain and the amplifier's
+bandwidth more. vref_csa is 0.39 to 0.51 V rather than 0.35 V, for the fold sink and cascode
+hot. The pole-zero replica is six times the reset rather than twelve, with C1 of 1.6 pF, so that
+its tail units can be large. The minimum event spacing is 20 us. achrun_feedback has a port pz,
+which carries the replica's current to the shaper, and achrun_shaper has pz and a port fb, the
+end of R2 and C2, which the channel ties to out; the pair is the shaper's loop break for
+shaper_loop, because a bench cannot open a loop inside a cell. The reference buffer is part of
+achrun_shaper.
 
 Simulation time and co-simulation
 ---------------------------------
 
-One microsecond of the whole channel with the control as 930 kit transistors took 104 s of CPU at
-tt (reltol 1e-4), so one conversion takes about 17 minutes, over the limit of 10 minutes a run.
-The logic alone took 29 minutes for 12 us. The transfer, convert8 and spacing decks therefore
-run the same synthesised gate netlist in Icarus inside d_cosim (bench/ctrl_cosim.spice), with a
-kit cell at transistor level on every pin, and with reltol 1e-3, which gave the same five codes
-as 1e-4 at tt in 7 minutes instead of 15. d_cosim cannot restart, so each of these decks runs one
-transient. The power deck runs the logic as kit transistors over one 16 fC cycle, at reltol 1e-3
-with a 1 ns step limit; the channel takes 191 uW there, 174 uW analog and 17 uW logic (power).
+The transfer, convert8, spacing and over-range decks run the synthesised gate netlist in Icarus
+inside d_cosim (bench/ctrl_cosim.spice), with a kit cell at transistor level on every pin, at
+reltol 1e-3, because the logic as kit transistors took 104 s of CPU for each microsecond of the
+channel. d_cosim cannot restart, so each of these decks runs one transient, and transfer
+converts its five charges 10 us apart in rising order; that is shorter than the minimum event
+spacing, and the tail of the 8 fC event adds at most about half a step to the 16 fC code. The
+power deck runs the logic as kit transistors over one 16 fC cycle. On the extracted core the
+transfer deck takes about 20 minutes of CPU at one corner, over the plan's 10 minutes for one
+run; CI's total stays within its budget (README).
 
 Noise
 -----
 
 ngspice has no periodic noise analysis, so the ENC is an estimate from .noise of the front end
 in track mode at the hold node, divided by the charge gain at the peak from a 4 fC transient at
-the same corner (enc). The strip's diode and every rppd resistor contribute thermal or shot
-noise there. The ENC is 529 e at tt and 510 to 582 e over the corners. In a per-device breakdown
-of the tt run (the enc deck run by hand with the noise summed by device), the input device gives
-36% of the noise power, the fold sink 11%, the reset's leakage source 7%, the bias chain behind
-the fold sink about 15% and R1 5%.
+the same corner (enc). The noise runs from its own operating point, guided by nodesets on the
+front end's slow nodes, and the run is void when the transient's baselines differ from it by
+more than 1 mV. The strip's diode and every rppd resistor contribute thermal or shot noise there.
+The input device gives the largest share; the pole-zero replica's fold and sink add shot noise
+into pz, which the ratio of six divides less than the earlier twelve did, so the ENC rose from
+about 530 e to about 600 e at tt.

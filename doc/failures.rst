@@ -254,3 +254,12 @@ Noise analysis from a plain operating point
    alone it stopped with too many iterations. The deck now gives nodesets for the twelve slow
    nodes of the front end, runs the operating point and the noise first, and voids the run when
    the transient's baselines differ from that operating point by more than 1 mV.
+
+Over-range recovery at ff_70c
+   In the over-range run (make overrange) the shaper output still sits 6.6 mV below its
+   baseline 19 us after 100 fC at ff_70c, flat from 10 us on, and 8 fC events 20 and 30 us
+   after it read 105 against 107 for a lone event. The offset is flat over 9 us, so it comes
+   from a node far slower than the shaping: the holder's integrator or the reset's filt node,
+   which both see a 100 fC event for several microseconds. The run did not save those nodes,
+   so the cause is not settled and the failure is not mended; it stands in signoff/pending. At
+   ss_0c the output is back within half a step after about 19 us.
