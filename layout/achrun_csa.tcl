@@ -237,20 +237,27 @@ to_rail xmb6 0 $band_rail
 strap xmb2 1 $u2
 strap xmb6 1 $u3
 
-# Cascode and its gate replica
-mos dc1 sg13_lv_nmos 67.58 $band 4 1 1 viasrc 0 viadrn 0
-mos xm3 sg13_lv_nmos 71.93 $band 4 1 4
-mos xmb5 sg13_lv_nmos 76.28 $band 4 1 1 viadrn 0
-mos dc2 sg13_lv_nmos 78.56 $band 4 1 1 viasrc 0 viadrn 0
-foreach dummy {dc1 dc2} {
-    foreach k {0 1} { to_rail $dummy $k $band_rail }
-    tie $dummy 0
+# A cascode of four fingers, its one-finger gate replica beside it and a dummy at each end, from
+# x on; the drains rise to one track and the sources to another, the replica's source to level
+proc cascode_with_replica {type first main replica last x w l drain source level} {
+    global band band_rail
+    mos $first $type $x $band $w $l 1 viasrc 0 viadrn 0
+    mos $main $type [expr {$x + 4.35}] $band $w $l 4
+    mos $replica $type [expr {$x + 8.70}] $band $w $l 1 viadrn 0
+    mos $last $type [expr {$x + 10.98}] $band $w $l 1 viasrc 0 viadrn 0
+    foreach dummy [list $first $last] {
+        foreach k {0 1} { to_rail $dummy $k $band_rail }
+        tie $dummy 0
+    }
+    foreach k {0 2 4} { via2_at $main $k $drain }
+    foreach k {1 3} { via2_at $main $k $source }
+    rect m1 [column $main 4] [expr {$band + 0.14}] [expr {[column $replica 0] + 0.15}] [expr {$band + 0.3}]
+    tie $replica 0
+    strap $replica 1 $level
 }
-foreach k {0 2 4} { via2_at xm3 $k $t3 }
-foreach k {1 3} { via2_at xm3 $k $t1 }
-rect m1 [column xm3 4] [expr {$band + 0.14}] [expr {[column xmb5 0] + 0.15}] [expr {$band + 0.3}]
-tie xmb5 0
-strap xmb5 1 $vfr_level
+
+# Cascode and its gate replica
+cascode_with_replica sg13_lv_nmos dc1 xm3 xmb5 dc2 67.58 4 1 $t3 $t1 $vfr_level
 
 # Band substrate rail
 tap p 1.0 [expr {$band_rail - 0.24}] 80.0 [expr {$band_rail + 0.24}]
@@ -270,19 +277,7 @@ foreach k {3 11} { tie mirror $k }
 strap mirror 7 $u1
 
 # PMOS cascode and its gate replica
-mos dq1 sg13_lv_pmos 123.62 $band 1 1 1 viasrc 0 viadrn 0
-mos xm4 sg13_lv_pmos 127.97 $band 1 1 4
-mos xmb7 sg13_lv_pmos 132.32 $band 1 1 1 viadrn 0
-mos dq2 sg13_lv_pmos 134.60 $band 1 1 1 viasrc 0 viadrn 0
-foreach dummy {dq1 dq2} {
-    foreach k {0 1} { to_rail $dummy $k $band_rail }
-    tie $dummy 0
-}
-foreach k {0 2 4} { via2_at xm4 $k $t2 }
-foreach k {1 3} { via2_at xm4 $k $t1 }
-rect m1 [column xm4 4] [expr {$band + 0.14}] [expr {[column xmb7 0] + 0.15}] [expr {$band + 0.3}]
-tie xmb7 0
-strap xmb7 1 $vpr_level
+cascode_with_replica sg13_lv_pmos dq1 xm4 xmb7 dq2 123.62 1 1 $t2 $t1 $vpr_level
 
 # Well and its tie
 tap n 81.2 [expr {$band_rail - 0.24}] 136.0 [expr {$band_rail + 0.24}]

@@ -356,25 +356,20 @@ span m1 [expr {$fold(right) + 0.24}] [expr {$fold(top) + 0.6}] [expr {$fold(righ
 span m1 [expr {$leak(right) + 1.2}] 107.1 [expr {$leak(right) + 1.68}] [expr {$vdd(y) + 0.5}]
 span m1 [expr {$cascode(right) + 0.24}] $vdd(y) [expr {$leak(right) + 1.68}] [expr {$vdd(y) + 0.5}]
 
-# Channel tracks
-vias $tail(ib3) $track(ib3) 4 4
-vias $fold(ib3) $track(ib3) 2 4
-hbar m4 $track(ib3) $tail(ib3) $fold(ib3)
-vias $pair(dump) $track(dump) 3 4
-vias $cascode(dump) $track(dump) 2 4
-hbar m4 $track(dump) $pair(dump) $cascode(dump)
-vias $pair(fr) $track(fr) 3 4
-vias $fold(fr) $track(fr) 2 4
-hbar m4 $track(fr) $pair(fr) $fold(fr)
-vias $cascode(pz) $track(pz) 2 4
-vias $leak(pz) $track(pz) 3 4
-hbar m4 $track(pz) $cascode(pz) $leak(pz)
-vias $cascode(ib4) $track(ib4) 2 4
-vias $sink(ib4) $track(ib4) 2 4
-hbar m4 $track(ib4) $cascode(ib4) $sink(ib4)
-vias $fold(ib2) $track(ib2) 2 4
-vias $bias(ib2) $track(ib2) 2 4
-hbar m4 $track(ib2) $fold(ib2) $bias(ib2)
+# Channel tracks: net, then each end's block and the metal it rises from
+foreach {net first first_level second second_level} {
+    ib3 tail 4 fold 2
+    dump pair 3 cascode 2
+    fr pair 3 fold 2
+    pz cascode 2 leak 3
+    ib4 cascode 2 sink 2
+    ib2 fold 2 bias 2
+} {
+    upvar 0 $first one $second other
+    vias $one($net) $track($net) $first_level 4
+    vias $other($net) $track($net) $second_level 4
+    hbar m4 $track($net) $one($net) $other($net)
+}
 vias $pair(out) $track(out) 3 4
 vias $pair(in) $track(in) 3 4
 vias $pair(filt) $track(filt) 3 4
