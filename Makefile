@@ -49,8 +49,8 @@ build/gds/%.gds: layout/%.tcl layout/procs.tcl layout/extblock.py
 	test -s build/magic/$*/$*.gds
 	$(PYTHON) layout/extblock.py build/magic/$*/$*.gds $@
 
-# Extracted core for simulation: Magic's netlist with parallel devices merged and the floating
-# rppd bodies dropped
+# Extracted core for simulation: Magic's netlist without the floating rppd bodies, with series
+# rppd segments in three sections and parallel devices merged
 reduced: $(CORE:%=build/reduced/%.spice)
 
 build/reduced/%.spice: build/gds/%.gds cells/%.spice layout/reduce_extracted.py

@@ -25,7 +25,7 @@ The shaper is a non-inverting CR-RC stage: C1 (1.6 pF) and R1 (521 kohm) at the 
 non-inverting input, R2 (0.85 Mohm) parallel C2 (1 pF) in its feedback and R3 (38 kohm) from the
 inverting input, so G = 1 + R2/R3 = 23. A step V at the CSA gives V e^-x (1 + (G-1) x) with x =
 t over the shaping time, which peaks at x = (G-2)/(G-1). The peak at the hold node comes about
-1.0 us after the charge at tt and 0.81 to 1.19 us over the corners. R1 and R3 return to a
+1.0 us after the charge at tt and 0.81 to 1.20 us over the corners. R1 and R3 return to a
 unity-gain buffer of vref_sh inside the shaper, because vref_sh itself has 50 kohm behind it.
 
 The amplifier is a two-stage Miller amplifier with a PMOS pair in weak inversion, drawn ABBA,
@@ -49,8 +49,8 @@ count, and the gain rests on the ratios C_hold/Cf and I_rd/iref and on G.
 
 The holder is a PMOS OTA on 2 nA, integrating on 20 pF, whose output trims the balance of the
 amplifier's first stage through a degenerated NMOS (0.35 uA, 300 kohm). Its own offset is what
-reaches the pedestal. The pedestal sigma over 20 seeds is about 1.1 LSB at the slow corners
-(pedestal), and over 200 seeds it is recorded in doc/corners.rst.
+reaches the pedestal. The pedestal sigma over 20 seeds is 0.89 to 0.90 LSB at the slow corners
+(pedestal), and 0.93 to 0.94 LSB over 200 seeds (doc/corners.rst).
 
 The CSA's cascode headroom
 --------------------------
@@ -87,9 +87,10 @@ The cancellation rests on the ratio of the replica's tail to the reset's tail. B
 from one unit, 1u/128u (the reset's tail four units, 512 um2, the replica's 24 units), in one
 common-centroid array with the diode that feeds them. The unit is long and narrow on purpose: a
 wide unit sits at a Vgs of a few tens of mV at these currents, where the diode is no longer
-saturated. Over 20 mismatch samples the tail of a 16 fC event at the hold instant of an event
-10 us later spreads with a sigma of about 0.25 LSB, but at the slow corners its mean is 0.4 to
-0.7 LSB (tail). Most of that is the shaper's own tail: the x e^-x term of a CR-RC stage with
+saturated. Over 20 mismatch samples at ss_0c and ss_70c the tail of a 16 fC event at the hold
+instant of an event 10 us later lies between -0.16 and 1.16 LSB (tail), and without mismatch it
+is 0.42 and 0.69 LSB there (a copy of the tail deck run to 40 us). Most of that is the shaper's
+own tail: the x e^-x term of a CR-RC stage with
 G = 23 still holds about 0.3% of the peak at 11 us when the R C product is 20% long. The
 10 us row therefore stays unmet after three recorded attempts (doc/failures.rst and
 signoff/pending), and the channel's minimum event spacing is 20 us, at which every sample lies
@@ -246,4 +247,4 @@ front end's slow nodes, and the run is void when the transient's baselines diffe
 more than 1 mV. The strip's diode and every rppd resistor contribute thermal or shot noise there.
 The input device gives the largest share; the pole-zero replica's fold and sink add shot noise
 into pz, which the ratio of six divides less than the earlier twelve did, so the ENC rose from
-about 530 e to about 600 e at tt.
+about 530 e to 612 e at tt, and it is 591 to 674 e over the corners.

@@ -20,67 +20,98 @@ trim. It follows the ASTRA strip channel, moved to 1.2 V low-voltage devices, ca
 A charge makes the CSA output step up by Q/Cf. The shaper turns the step into a pulse that
 peaks about 1.0 us later at the hold node, the logic holds it 38 to 39 clocks after the trigger,
 and a 400 nA sink runs the 4 pF hold capacitor down while an 8-bit counter runs, until the
-comparator sees the threshold vth. The baseline sits 50 mV above vth, so 0 fC reads 20 to 28
-codes over the corners, and 16 fC adds 170 to 182 codes. Events must be at least 10 us apart.
-doc/design_note.rst explains the design, doc/design_review.rst the review of the plan and
-doc/failures.rst the design failures met so far.
+comparator sees the threshold vth. The baseline sits 50 mV above vth, so 0 fC reads 19 to
+28 codes over the corners. Events must be at least 20 us apart. The CSA, its feedback and the
+shaper are drawn in Magic, and every bench of the channel simulates their extraction.
+doc/design_note.rst explains the design, doc/design_review.rst the reviews, doc/corners.rst the
+crossings and the long recorded runs, and doc/failures.rst the design failures met so far.
 
 ## Results
 
-The table is spec/table.md (build/signoff/achrun/spec/table.md) of the whole
-`signoff run signoff/achrun.toml` that .ci/run made on a clean clone of commit 5232142, which
-differs from this one only in this README. Every figure comes from the schematic
-netlists, SPICE cells with estimated wire loads; nothing is drawn or extracted yet. The rows not
-measured have no bench yet, and they and the parts not built are listed in signoff/pending, so
-the run ends SIGNOFF OPEN. The last two rows are the project's own, from its design review.
+The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
+of commit 4db6b0b (build/signoff/achrun_core and build/signoff/achrun), with a column added here
+for the netlist. This commit differs from that one in documents, in a comment and a reason of
+signoff/achrun.toml, and in two layout scripts whose GDS is unchanged. The drawn CSA, feedback
+and shaper are simulated from their reduced extraction in every bench that holds them; the other
+blocks are schematics with estimated wire loads. signoff's status column reads "on the schematic"
+for every row of the channel's configuration, while the same run's notes list only the undrawn
+blocks as simulated from SPICE. Rows not measured have no bench yet; they, the row that misses
+after three attempts and the parts not built are listed in signoff/pending, so the channel's run
+ends SIGNOFF OPEN. The drawn core's own run (drc, lvs, its peaking row and its planted layout
+fault) ends SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Code span for 16 fC above the 0 fC code, typical corner | at least 150, at most 210 | 183 | codes | tt | 183 | 183 | met on the schematic | extracted core |
+| Smallest code step between successive charges of 0, 2, 4, 8 and 16 fC | at least 1 | 22 | codes | ss_70c | 22 | 23 | met on the schematic | extracted core |
+| Code for 0 fC | at least 4, at most 40 | 28 | codes | ss_0c | 19 | 28 | met on the schematic | extracted core |
+| Code span for 16 fC above the 0 fC code | at least 150, at most 210 | 176 | codes | ff_70c | 176 | 183 | met on the schematic | extracted core |
+| Overflow flag after converting 16 fC | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core |
+| Shaper peaking time with a 10 pF strip | at least 0.7, at most 1.3 | 1.1963 | us | ss_70c | 0.81166 | 1.1963 | met on the schematic | extracted core |
+| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage | at most 900 | 673.62 | e | ss_70c | 590.89 | 673.62 | met on the schematic | extracted core |
+| Equivalent noise charge, stretch goal | at most 700 | 673.62 | e | ss_70c | 590.89 | 673.62 | met on the schematic (stretch) | extracted core |
+| Pedestal sigma from the DC trip point of shaper and comparator, scaled by the run-down slope | at most 2 | 0.90133 | LSB | ss_70c, sigma of 20 samples | 0.89278 | 0.90133 | met on the schematic | extracted core |
+| Code for 8 fC in every mismatch sample | at least 1 | 114 | codes | ss_70c sample 9 | 114 | 121 | met on the schematic | extracted core |
+| Overflow flag for 8 fC in every mismatch sample | at most 0 | 0 |  | ss_0c sample 1 | 0 | 0 | met on the schematic | extracted core |
+| Hold capacitor droop over the 6.4 us conversion | at most 0.5 | 0.042581 | LSB | ff_70c | 0.042581 | 0.042581 | met on the schematic | schematic |
+| CSA loop phase margin with 2 pF and 20 pF strips | at least 55 | 82.555 | deg | ss_0c cdet=2p | 82.555 | 100.82 | met on the schematic | extracted core |
+| Shaper amplifier loop phase margin in its CR-RC feedback | at least 55 | 61.218 | deg | ff_70c | 61.218 | 66.068 | met on the schematic | extracted core |
+| Bias start-up time after a fast and a slow supply ramp | at most 20 | 7.6813 | us | ss_70c tramp=1e-06 | 0 | 7.6813 | met on the schematic | schematic |
+| Channel power over a 16 fC conversion cycle, logic included | at most 240 | 177.73 | uW | tt | 177.73 | 177.73 | met on the schematic | extracted core |
+| Model against transistors, code for 8 fC | at most 3 |  | LSB |  |  |  | not measured | none yet |
+| Model integral nonlinearity over 0 to 16 fC, stretch goal | at most 0.5 |  | LSB |  |  |  | not measured (stretch) | none yet |
+| Failed checks of the self-checking logic testbench | at most 0 |  |  |  |  |  | not measured | none yet |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured | none yet |
+| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured | none yet |
+| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | none yet |
+| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | none yet |
+| Movement of vref_sh while the shaper forms a 16 fC pulse, after its first 300 ns | at most 0.1 | 0.070922 | mV | ff_70c | 0.058944 | 0.070922 | met on the schematic | extracted core |
+| Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | 0.09112 | LSB | tt | 0.09112 | 0.09112 | met on the schematic | extracted core |
+| Tail of a 16 fC event at the hold instant of an event 10 us later, front end, over mismatch | at least -0.5, at most 0.5 | 1.1564 | LSB | ss_70c sample 9 | -0.16428 | 1.1564 | missed on the schematic | extracted core |
+| Tail of a 16 fC event at the hold instant of an event 20 us later, the stated minimum spacing, over mismatch | at least -0.5, at most 0.5 | -0.42275 | LSB | ss_0c sample 17 | -0.42275 | 0.28621 | met on the schematic | extracted core |
+| Vds of the CSA's NMOS cascode above its Vdsat | at least 0 | 64.09 | mV | tt | 64.09 | 88.229 | met on the schematic | extracted core |
+| CSA loop gain at 1 MHz with 2 pF and 20 pF strips | at least 6 | 8.4412 | dB | ff_70c cdet=20p | 8.4412 | 22.291 | met on the schematic | extracted core |
+| Held amplitude for 8 fC against the line from 0 to 16 fC | at least -0.5, at most 0.5 | -0.37661 | LSB | ss_0c | -0.37661 | -0.2098 | met on the schematic | extracted core |
+
+The drawn core on its own (signoff/achrun_core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Code span for 16 fC above the 0 fC code, typical corner | at least 150, at most 210 | 182 | codes | tt | 182 | 182 | met on the schematic |
-| Smallest code step between successive charges of 0, 2, 4, 8 and 16 fC | at least 1 | 20 | codes | ff_70c | 20 | 22 | met on the schematic |
-| Code for 0 fC | at least 4, at most 40 | 28 | codes | ss_0c | 20 | 28 | met on the schematic |
-| Code span for 16 fC above the 0 fC code | at least 150, at most 210 | 170 | codes | ff_70c | 170 | 182 | met on the schematic |
-| Overflow flag after converting 16 fC | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Shaper peaking time with a 10 pF strip | at least 0.7, at most 1.3 | 1.2204 | us | ss_70c | 0.82847 | 1.2204 | met on the schematic |
-| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage | at most 900 | 582.07 | e | ss_70c | 509.67 | 582.07 | met on the schematic |
-| Equivalent noise charge, stretch goal | at most 700 | 582.07 | e | ss_70c | 509.67 | 582.07 | met on the schematic (stretch) |
-| Pedestal sigma from the DC trip point of shaper and comparator, scaled by the run-down slope | at most 2 | 0.9901 | LSB | ss_70c, sigma of 20 samples | 0.96475 | 0.9901 | met on the schematic |
-| Code for 8 fC in every mismatch sample | at least 1 | 116 | codes | ss_70c sample 3 | 116 | 119 | met on the schematic |
-| Overflow flag for 8 fC in every mismatch sample | at most 0 | 0 |  | ss_0c sample 1 | 0 | 0 | met on the schematic |
-| Hold capacitor droop over the 6.4 us conversion | at most 0.5 | 0.042581 | LSB | ff_70c | 0.042581 | 0.042581 | met on the schematic |
-| CSA loop phase margin with 2 pF and 20 pF strips | at least 55 | 83.293 | deg | ss_0c cdet=2p | 83.293 | 119.51 | met on the schematic |
-| Shaper amplifier loop phase margin in its CR-RC feedback | at least 55 | 60.605 | deg | ff_70c | 60.605 | 67.051 | met on the schematic |
-| Bias start-up time after a fast and a slow supply ramp | at most 20 | 7.1691 | us | ss_0c tramp=1e-06 | 0 | 7.1691 | met on the schematic |
-| Channel power over a 16 fC conversion cycle, logic included | at most 240 | 190.97 | uW | tt | 190.97 | 190.97 | met on the schematic |
-| Model against transistors, code for 8 fC | at most 3 |  | LSB |  |  |  | not measured |
-| Model integral nonlinearity over 0 to 16 fC, stretch goal | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| Failed checks of the self-checking logic testbench | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Movement of vref_sh while the shaper forms a 16 fC pulse, after its first 300 ns | at most 0.1 | 0.050618 | mV | ss_70c | 0.038323 | 0.050618 | met on the schematic |
-| Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | -0.10372 | LSB | tt | -0.10372 | -0.10372 | met on the schematic |
+| Shaper peaking time with a 10 pF strip, drawn CSA, feedback and shaper | at least 0.7, at most 1.3 | 1.1963 | us | ss_70c | 0.81166 | 1.1963 | met |
+
+Drawn block areas (CELL.area_um2 of the same run):
+
+| block | area | size |
+|---|---|---|
+| achrun_csa | 13076 um^2 | 171 x 76 um |
+| achrun_feedback | 24664 um^2 | 145 x 171 um |
+| achrun_shaper | 45549 um^2 | 193 x 236 um |
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit in $PDK_ROOT and
-`signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that everything failing is on signoff/pending.
+The project needs ngspice 45, Icarus Verilog, Yosys, Magic, KLayout's Python module, the IHP
+SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off command. Only a `signoff run`
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on
+signoff/pending.
 
 ```
-make main    # builds the logic, then converts 0, 2, 4, 8 and 16 fC at tt and prints the codes
+make main    # builds the logic and the drawn core, then converts 0, 2, 4, 8 and 16 fC at tt
 make test    # the tests that CI runs
 ```
 
-`make` builds the control netlist (build/ctrl) from rtl/achrun_ctrl.sv. One bench at one corner
-runs with `signoff sim signoff/achrun.toml BENCH --corner tt`; CI runs .ci/run.
+`make` builds the control netlist (build/ctrl) from rtl/achrun_ctrl.sv, the core's GDS
+(build/gds) from the scripts in layout/, and the reduced extraction that the benches simulate
+(build/reduced). One bench at one corner runs with `signoff sim signoff/achrun.toml BENCH
+--corner tt`; CI runs .ci/run. Longer runs are make targets whose results are recorded in
+doc/record: `make -j8 crossings`, `make pedestal-200` and `make overrange`.
 
 | folder | contents |
 |---|---|
 | cells/ | SPICE leaf blocks and the channel |
+| layout/ | Magic scripts of the core, the EXTBlock and extraction steps, the layout plot |
 | rtl/, flow/ | conversion control, its synthesis and its netlist writers |
 | bench/ | ngspice decks and the strip model |
-| signoff/ | configuration, the locked limits and the open items |
-| tests/ | tests of the strip model and the netlist writer |
-| doc/ | design note, design review, failures |
+| signoff/ | configurations of the channel and the drawn core, the locked limits and the open items |
+| corners/ | configurations of the recorded runs outside CI |
+| tests/ | tests of the strip model, the netlist writer and the extraction step, the planted faults |
+| doc/ | design note, design review, corners, failures, records |
