@@ -29,9 +29,8 @@ crossings and the long recorded runs, and doc/failures.rst the design failures m
 ## Results
 
 The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
-of commit 4db6b0b (build/signoff/achrun_core and build/signoff/achrun), with a column added here
-for the netlist. This commit differs from that one in documents, in a comment and a reason of
-signoff/achrun.toml, and in two layout scripts whose GDS is unchanged. The drawn CSA, feedback
+of commit 4d76bac (build/signoff/achrun_core and build/signoff/achrun), with a column added here
+for the netlist; this commit differs from that one only in this README. The drawn CSA, feedback
 and shaper are simulated from their reduced extraction in every bench that holds them; the other
 blocks are schematics with estimated wire loads. signoff's status column reads "on the schematic"
 for every row of the channel's configuration, while the same run's notes list only the undrawn
@@ -67,11 +66,11 @@ fault) ends SIGNOFF PASS.
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | none yet |
 | Movement of vref_sh while the shaper forms a 16 fC pulse, after its first 300 ns | at most 0.1 | 0.070922 | mV | ff_70c | 0.058944 | 0.070922 | met on the schematic | extracted core |
 | Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | 0.09112 | LSB | tt | 0.09112 | 0.09112 | met on the schematic | extracted core |
-| Tail of a 16 fC event at the hold instant of an event 10 us later, front end, over mismatch | at least -0.5, at most 0.5 | 1.1564 | LSB | ss_70c sample 9 | -0.16428 | 1.1564 | missed on the schematic | extracted core |
-| Tail of a 16 fC event at the hold instant of an event 20 us later, the stated minimum spacing, over mismatch | at least -0.5, at most 0.5 | -0.42275 | LSB | ss_0c sample 17 | -0.42275 | 0.28621 | met on the schematic | extracted core |
 | Vds of the CSA's NMOS cascode above its Vdsat | at least 0 | 64.09 | mV | tt | 64.09 | 88.229 | met on the schematic | extracted core |
 | CSA loop gain at 1 MHz with 2 pF and 20 pF strips | at least 6 | 8.4412 | dB | ff_70c cdet=20p | 8.4412 | 22.291 | met on the schematic | extracted core |
 | Held amplitude for 8 fC against the line from 0 to 16 fC | at least -0.5, at most 0.5 | -0.37661 | LSB | ss_0c | -0.37661 | -0.2098 | met on the schematic | extracted core |
+| Tail of a 16 fC event at the hold instant of an event 10 us later, front end, over mismatch | at least -0.5, at most 0.5 | 1.1564 | LSB | ss_70c sample 9 | -0.16428 | 1.1564 | missed on the schematic | extracted core |
+| Tail of a 16 fC event at the hold instant of an event 20 us later, the stated minimum spacing, over mismatch | at least -0.5, at most 0.5 | -0.42275 | LSB | ss_0c sample 17 | -0.42275 | 0.28621 | met on the schematic | extracted core |
 
 The drawn core on its own (signoff/achrun_core.toml):
 
