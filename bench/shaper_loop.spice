@@ -43,11 +43,8 @@ xsh vdd 0 sh_out hold track track_b achrun_sh
 xrd vdd 0 hold rd_en rd_en_b vbn_rd vbc_rd achrun_rundown
 xcmp vdd 0 hold vth cmp ib_cmp achrun_comp
 
-* wires between the drawn core's blocks and their neighbours, as in the channel
-xcw_in in 0 cparasitic c=20f
-xcw_csa csa_out 0 cparasitic c=10f
-xcw_pz pz 0 cparasitic c=20f
-xcw_sh sh_out 0 cparasitic c=20f
+.include core_wires.spice
+
 xtrk track trk vdd 0 sg13g2_buf_2
 xtrkb track_b trk vdd 0 sg13g2_inv_2
 xrden rd_en rden vdd 0 sg13g2_buf_2

@@ -52,6 +52,24 @@ proc tap {kind x1 y1 x2 y2} {
     }
 }
 
+# Via stack from Metal1 up to Metal4 at one point, with its landing pads
+proc stack_to_m4 {x y} {
+    pad m1 $x $y 0.3 0.3
+    pad m2 $x $y 0.4 0.4
+    pad m3 $x $y 0.4 0.4
+    cut via1 $x $y
+    cut via2 $x $y
+    cut via3 $x $y
+}
+
+# Tap ring of 0.48 um strips whose sides run from inner to outer beyond left and right
+proc ring {kind left right inner outer bottom top} {
+    tap $kind [expr {$left - $outer}] [expr {$bottom - 0.48}] [expr {$right + $outer}] $bottom
+    tap $kind [expr {$left - $outer}] $top [expr {$right + $outer}] [expr {$top + 0.48}]
+    tap $kind [expr {$left - $outer}] [expr {$bottom - 0.48}] [expr {$left - $inner}] [expr {$top + 0.48}]
+    tap $kind [expr {$right + $inner}] [expr {$bottom - 0.48}] [expr {$right + $outer}] [expr {$top + 0.48}]
+}
+
 # MOS rows: every device has its gate contact on top (topc 1, botc 0), so each
 # device is known by its diffusion top.  Gate buses stay on Metal1 (viagate 0)
 # because the kit's Metal2 gate bus sits 0.15 um from the Metal2 drain straps.
@@ -191,18 +209,13 @@ set p_in 1.78
 set p_out 2.26
 set n_bottom [expr {$bottom - 0.5}]
 set n_top [expr {$input_top + 1.2}]
-tap n [expr {$left - $n_out}] [expr {$n_bottom - 0.48}] [expr {$right + $n_out}] $n_bottom
-tap n [expr {$left - $n_out}] $n_top [expr {$right + $n_out}] [expr {$n_top + 0.48}]
-tap n [expr {$left - $n_out}] [expr {$n_bottom - 0.48}] [expr {$left - $n_in}] [expr {$n_top + 0.48}]
-tap n [expr {$right + $n_in}] [expr {$n_bottom - 0.48}] [expr {$right + $n_out}] [expr {$n_top + 0.48}]
+
+ring n $left $right $n_in $n_out $n_bottom $n_top
 rect nwell [expr {$left - $n_out - 0.4}] [expr {$n_bottom - 0.88}] \
     [expr {$right + $n_out + 0.4}] [expr {$n_top + 0.88}]
 set p_bottom [expr {$n_bottom - 1.28}]
 set p_top [expr {$n_top + 1.28}]
-tap p [expr {$left - $p_out}] [expr {$p_bottom - 0.48}] [expr {$right + $p_out}] $p_bottom
-tap p [expr {$left - $p_out}] $p_top [expr {$right + $p_out}] [expr {$p_top + 0.48}]
-tap p [expr {$left - $p_out}] [expr {$p_bottom - 0.48}] [expr {$left - $p_in}] [expr {$p_top + 0.48}]
-tap p [expr {$right + $p_in}] [expr {$p_bottom - 0.48}] [expr {$right + $p_out}] [expr {$p_top + 0.48}]
+ring p $left $right $p_in $p_out $p_bottom $p_top
 
 # Input gate straight up to the top edge; nothing else crosses it
 set top_edge [expr {$p_top + 0.9}]
@@ -363,24 +376,14 @@ tap p 1.6 [expr {$resistor_tap - 0.24}] 170.4 [expr {$resistor_tap + 0.24}]
 foreach top [lrange $cap_tops 0 1] {
     set bus [expr {$top + 0.22}]
     rect m1 [expr {$vbn_x - 0.15}] [expr {$top + 0.14}] [expr {$x_cap - 80.0}] [expr {$top + 0.3}]
-    pad m1 $vbn_x $bus 0.3 0.3
-    pad m2 $vbn_x $bus 0.4 0.4
-    pad m3 $vbn_x $bus 0.4 0.4
-    cut via1 $vbn_x $bus
-    cut via2 $vbn_x $bus
-    cut via3 $vbn_x $bus
+    stack_to_m4 $vbn_x $bus
 }
 
 # vbc: band track down to xcb2
 set bus [expr {[lindex $cap_tops 2] + 0.22}]
 rect m4 [expr {$vbc_x - 0.15}] [expr {$bus - 0.15}] [expr {$vbc_x + 0.15}] [expr {$u1 + 0.15}]
 cut via3 $vbc_x $u1
-pad m1 $vbc_x $bus 0.3 0.3
-pad m2 $vbc_x $bus 0.4 0.4
-pad m3 $vbc_x $bus 0.4 0.4
-cut via1 $vbc_x $bus
-cut via2 $vbc_x $bus
-cut via3 $vbc_x $bus
+stack_to_m4 $vbc_x $bus
 
 # vss spine on the left edge
 set spine_top [expr {$fold_level + 0.25}]

@@ -108,6 +108,23 @@ proc rail {kind right y1 y2} {
     tap $kind [expr {$right + 1.2}] $y1 [expr {$right + 1.68}] $y2
 }
 
+# A column of units at the block's x, one a row from y0 up. Roles map each kind to a name (a
+# trailing # takes the row number), a role and the x of the track that the drain's stub reaches,
+# none for a dummy. Returns the last row's y.
+proc column {block device w l y0 pitch level kinds roles} {
+    upvar 1 $block column
+    set row 0
+    foreach kind $kinds {
+        set y [expr {$y0 + $pitch * $row}]
+        lassign [dict get $roles $kind] name role target
+        if {[string index $name end] eq "#"} {set name [string range $name 0 end-1]$row}
+        unit $name $device $w $l $column(x) $y $role
+        if {$role ne "dummy"} {stub [expr {$column(left) - 0.1}] $y $target $level}
+        incr row
+    }
+    return $y
+}
+
 # Tail array: xmf4, xmt and xmtr, 1u/128u units, mirror symmetric about its centre
 set tail(x) 70.0
 set tail(left) [expr {$tail(x) - 64}]
@@ -116,18 +133,9 @@ set tail(ib3) [expr {$tail(left) - 1.0}]
 set tail(tail) [expr {$tail(left) - 2.0}]
 set tail(tailr) [expr {$tail(left) - 3.0}]
 set half {R T R R R D R R R T R R R D R R}
-set row 0
-foreach kind [concat X [lreverse $half] $half X] {
-    set y [expr {4.0 + 2.0 * $row}]
-    set end [expr {$tail(left) - 0.1}]
-    switch $kind {
-        X { unit tail_dummy$row sg13_lv_nmos 1 128 $tail(x) $y dummy }
-        D { unit xmf4_$row sg13_lv_nmos 1 128 $tail(x) $y diode; stub $end $y $tail(ib3) 2 }
-        T { unit xmt_$row sg13_lv_nmos 1 128 $tail(x) $y active; stub $end $y $tail(tail) 2 }
-        R { unit xmtr_$row sg13_lv_nmos 1 128 $tail(x) $y active; stub $end $y $tail(tailr) 2 }
-    }
-    incr row
-}
+column tail sg13_lv_nmos 1 128 4.0 2.0 2 [concat X [lreverse $half] $half X] [list \
+    X {tail_dummy# dummy} D [list xmf4_# diode $tail(ib3)] \
+    T [list xmt_# active $tail(tail)] R [list xmtr_# active $tail(tailr)]]
 gatebar [expr {$tail(left) + 1.0}] 1 6.0 68.0
 rail p $tail(right) 1.6 73.98
 
@@ -216,18 +224,9 @@ set leak(left) 50.0
 set leak(right) 58.0
 set leak(x) 54.0
 set leak(pz) [expr {$leak(left) - 1.5}]
-set row 0
-foreach kind {X R R R K4 K3 R R R X} {
-    set y [expr {79.0 + 3.0 * $row}]
-    set end [expr {$leak(left) - 0.1}]
-    switch $kind {
-        X  { unit leak_dummy$row sg13_lv_pmos 2 8 $leak(x) $y dummy }
-        R  { unit xmr4_$row sg13_lv_pmos 2 8 $leak(x) $y active; stub $end $y $leak(pz) 3 }
-        K4 { unit xmk4 sg13_lv_pmos 2 8 $leak(x) $y active; stub $end $y $pair(in) 3 }
-        K3 { unit xmk3 sg13_lv_pmos 2 8 $leak(x) $y diode; stub $end $y $pair(filt) 3 }
-    }
-    incr row
-}
+column leak sg13_lv_pmos 2 8 79.0 3.0 3 {X R R R K4 K3 R R R X} [list \
+    X {leak_dummy# dummy} R [list xmr4_# active $leak(pz)] \
+    K4 [list xmk4 active $pair(in)] K3 [list xmk3 diode $pair(filt)]]
 gatebar [expr {$leak(left) + 1.0}] 2 82.0 103.0
 rail n $leak(right) 77.9 107.1
 rectangle nwell [expr {$leak(left) - 1.0}] 77.4 [expr {$leak(right) + 2.0}] 107.6
@@ -239,17 +238,8 @@ set sink(right) 128.0
 set sink(x) 96.0
 set sink(ib4) [expr {$sink(left) - 1.0}]
 set sink(pz) [expr {$sink(left) - 2.0}]
-set row 0
-foreach kind {X R R R R R F R R R R R X} {
-    set y [expr {79.0 + 2.0 * $row}]
-    set end [expr {$sink(left) - 0.1}]
-    switch $kind {
-        X { unit sink_dummy$row sg13_lv_nmos 1 64 $sink(x) $y dummy }
-        R { unit xmr6_$row sg13_lv_nmos 1 64 $sink(x) $y active; stub $end $y $sink(pz) 2 }
-        F { unit xmf6 sg13_lv_nmos 1 64 $sink(x) $y diode; stub $end $y $sink(ib4) 2 }
-    }
-    incr row
-}
+column sink sg13_lv_nmos 1 64 79.0 2.0 2 {X R R R R R F R R R R R X} [list \
+    X {sink_dummy# dummy} R [list xmr6_# active $sink(pz)] F [list xmf6 diode $sink(ib4)]]
 gatebar [expr {$sink(left) + 1.0}] 1 81.0 101.0
 rail p $sink(right) 73.5 104.0
 vias $sink(pz) 80.0 2 3
@@ -263,17 +253,8 @@ set bias(right) 143.0
 set bias(x) 139.0
 set bias(ib) [expr {$bias(left) - 1.0}]
 set bias(ib2) [expr {$bias(left) - 2.0}]
-set row 0
-foreach kind {X D D D D D D O D D D D D D X} {
-    set y [expr {79.0 + 2.0 * $row}]
-    set end [expr {$bias(left) - 0.1}]
-    switch $kind {
-        X { unit bias_dummy$row sg13_lv_nmos 1 8 $bias(x) $y dummy }
-        D { unit xmf0_$row sg13_lv_nmos 1 8 $bias(x) $y diode; stub $end $y $bias(ib) 2 }
-        O { unit xmf1 sg13_lv_nmos 1 8 $bias(x) $y active; stub $end $y $bias(ib2) 2 }
-    }
-    incr row
-}
+column bias sg13_lv_nmos 1 8 79.0 2.0 2 {X D D D D D D O D D D D D D X} [list \
+    X {bias_dummy# dummy} D [list xmf0_# diode $bias(ib)] O [list xmf1 active $bias(ib2)]]
 gatebar [expr {$bias(left) + 1.0}] 1 81.0 105.0
 rail p $bias(right) 73.5 108.0
 bar m2 $bias(ib)
@@ -287,20 +268,9 @@ set fold(ib3) [expr {$fold(left) - 2.0}]
 set fold(frd) [expr {$fold(left) - 3.0}]
 set fold(fr) [expr {$fold(left) - 4.0}]
 set fold(bottom) [expr {$channel + 1.0}]
-set row 0
-foreach kind {X R R F R R F R T F S R F R R F R R X} {
-    set y [expr {$fold(bottom) + 2.0 * $row}]
-    set end [expr {$fold(left) - 0.1}]
-    switch $kind {
-        X { unit fold_dummy$row sg13_lv_pmos 1 8 $fold(x) $y dummy }
-        R { unit xmr8_$row sg13_lv_pmos 1 8 $fold(x) $y active; stub $end $y $fold(fr) 2 }
-        F { unit xmf2_$row sg13_lv_pmos 1 8 $fold(x) $y diode; stub $end $y $fold(ib2) 2 }
-        T { unit xmf3 sg13_lv_pmos 1 8 $fold(x) $y active; stub $end $y $fold(ib3) 2 }
-        S { unit xmf5 sg13_lv_pmos 1 8 $fold(x) $y active; stub $end $y $fold(frd) 2 }
-    }
-    incr row
-}
-set fold(top) $y
+set fold(top) [column fold sg13_lv_pmos 1 8 $fold(bottom) 2.0 2 {X R R F R R F R T F S R F R R F R R X} [list \
+    X {fold_dummy# dummy} R [list xmr8_# active $fold(fr)] F [list xmf2_# diode $fold(ib2)] \
+    T [list xmf3 active $fold(ib3)] S [list xmf5 active $fold(frd)]]]
 gatebar [expr {$fold(left) + 1.0}] 1 [expr {$fold(bottom) + 2.0}] [expr {$fold(top) - 2.0}]
 rail n $fold(right) [expr {$fold(bottom) - 0.5}] [expr {$fold(top) + 0.6}]
 set vdd(y) [expr {$fold(top) + 2.0}]

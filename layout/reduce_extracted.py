@@ -171,15 +171,13 @@ class Netlist:
                 pieces = chain[cuts[part]:cuts[part + 1]]
                 inside = nodes[cuts[part]:cuts[part + 1] - 1]
                 low, high = ends[part], ends[part + 1]
-                if len(pieces) == 1:
-                    piece = pieces[0]
-                    keep.append(Device(piece.name, [low, high, piece.nets[2]], "rppd", piece.params))
-                    continue
-                width = value(pieces[0].get("w"))
-                length = sum(value(device.get("l")) for device in pieces)
-                length += (len(pieces) - 1) * 2 * HEAD / width * (width + DW) / RSH
-                params = [(key, f"{length * 1e6:.4f}u" if key == "l" else text)
-                          for key, text in pieces[0].params]
+                params = pieces[0].params
+                if len(pieces) > 1:
+                    width = value(pieces[0].get("w"))
+                    length = sum(value(device.get("l")) for device in pieces)
+                    length += (len(pieces) - 1) * 2 * HEAD / width * (width + DW) / RSH
+                    params = [(key, f"{length * 1e6:.4f}u" if key == "l" else text)
+                              for key, text in params]
                 keep.append(Device(pieces[0].name, [low, high, pieces[0].nets[2]], "rppd", params))
                 for index, node in enumerate(inside):
                     fraction = (index + 1) / len(pieces)

@@ -30,7 +30,9 @@ crossings and the long recorded runs, and doc/failures.rst the design failures m
 
 The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
 of commit 4d76bac (build/signoff/achrun_core and build/signoff/achrun), with a column added here
-for the netlist; this commit differs from that one only in this README. The drawn CSA, feedback
+for the netlist. This commit differs from that one in this README and in a refactor whose
+outputs were checked unchanged: the core's GDS (empty XOR on every layer), its reduced netlists
+(byte for byte) and the tt figures of peaking, enc, csa_loop and shaper_loop. The drawn CSA, feedback
 and shaper are simulated from their reduced extraction in every bench that holds them; the other
 blocks are schematics with estimated wire loads. signoff's status column reads "on the schematic"
 for every row of the channel's configuration, while the same run's notes list only the undrawn
