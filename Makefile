@@ -10,7 +10,7 @@ YOSYS ?= yosys
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL := build/ctrl
 
-.PHONY: all ctrl layout reduced main test clean crossings pedestal-200 overrange
+.PHONY: all ctrl layout reduced main test clean crossings pedestal-200 overrange recovery plots
 
 all: ctrl layout reduced
 
@@ -67,7 +67,8 @@ main: all
 	signoff sim signoff/achrun.toml transfer --corner tt
 
 # Recorded runs outside CI, for doc/corners.rst: each bench's results table at every crossing, the
-# pedestal over 200 samples, and the over-range run. `make -j8 crossings` runs them side by side.
+# pedestal over 200 samples, the over-range run and the front end's recovery. `make -j8 crossings`
+# runs them side by side.
 CROSSINGS := ss_fastrc_0c ff_slowrc_70c_1v08 ss_0c_1v32 fs_0c_1v08 sf_70c_1v08
 CROSSING_BENCHES := startup pedestal droop csa_loop shaper_loop peaking enc tail
 TRANSFER_CROSSINGS := ss_fastrc_0c ff_slowrc_70c_1v08
@@ -90,10 +91,29 @@ overrange: $(RECORD)/overrange/overrange.ss_0c.md $(RECORD)/overrange/overrange.
 	{ echo "# Over-range run: written by make overrange on commit $$(git rev-parse --short HEAD)"; \
 	  echo; cat $^; } > doc/record/overrange.md
 
+RECOVERY_RUNS := recovery.tt recovery.ss_0c recovery.ss_70c recovery.ff_70c
+
+recovery: $(RECOVERY_RUNS:%=$(RECORD)/recovery/%.md)
+	mkdir -p doc/record
+	{ echo "# Recovery runs: written by make recovery on commit $$(git rev-parse --short HEAD)"; \
+	  echo; cat $^; } > doc/record/recovery.md
+
+# Datasheet plots and their runs: the model bench at the four corners, and the transfer and block
+# power benches at tt, side by side with make -j6 plots
+PLOT_RUNS := model.tt model.ss_0c model.ss_70c model.ff_70c transfer.tt block_power.tt
+
+plots: $(PLOT_RUNS:%=$(RECORD)/plots/%.md) model/plots.py
+	$(PYTHON) model/plots.py --runs $(RECORD)/runs/plots -o doc
+	mkdir -p doc/record
+	{ echo "# Datasheet runs: written by make plots on commit $$(git rev-parse --short HEAD)"; \
+	  echo; cat $(PLOT_RUNS:%=$(RECORD)/plots/%.md); } > doc/record/plots.md
+
 # One bench at one corner: its log, and its results table or a line that says there is none
 $(RECORD)/crossings/%.md: CONFIG := corners/crossings.toml
 $(RECORD)/pedestal200/%.md: CONFIG := corners/pedestal200.toml
 $(RECORD)/overrange/%.md: CONFIG := corners/overrange.toml
+$(RECORD)/recovery/%.md: CONFIG := corners/recovery.toml
+$(RECORD)/plots/%.md: CONFIG := signoff/achrun.toml
 $(RECORD)/%.md: all
 	mkdir -p $(@D)
 	signoff sim $(CONFIG) $(basename $(*F)) --corner $(subst .,,$(suffix $(*F))) \

@@ -63,8 +63,9 @@ module achrun_ctrl #(
     assign stop   = rd_en && (!cmp_sync || &count);
 
     // One counter times the hold delay, the settling gap and the run-down.
-    // It counts up from 0 in each phase, so the first count with every bit
-    // of the target set is the target itself and a full compare is not needed.
+    // It starts from 0 at the trigger and at the run-down and runs on through
+    // the settling gap, so each target is the first count with all of its bits
+    // set and a full compare is not needed.
     assign hold_due = delay && ((count & HOLD_AT) == HOLD_AT);
     assign run_due  = settle && ((count & RUN_AT) == RUN_AT);
 

@@ -1,0 +1,72 @@
+achrun recovery: shaper baseline after a 100 fC over-range event, and the CSA after power-up
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/achrun_bias.spice
+.include ../cells/achrun_ref.spice
+.include ../cells/achrun_csa.spice
+.include ../cells/achrun_feedback.spice
+.include ../cells/achrun_shaper.spice
+.include ../cells/achrun_sh.spice
+.include ../cells/achrun_rundown.spice
+.include ../cells/achrun_comp.spice
+.include strip.spice
+.include frontend.spice
+
+.param vdd=1.2 qin=100f tq=2u vstart={vdd} tramp=1n
+
+* full supply from the operating point, or a ramp from 0 for power-up
+vdd vdds 0 pwl(0 {vstart} {tramp} {vdd})
+rvdd vdds vdd 1
+xstrip in sig 0 strip
+iq sig 0 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+
+* tracking, sink off
+vtrk trk 0 dc {vdd}
+vrden rden 0 dc 0
+
+vtq ptq 0 dc {tq}
+
+.nodeset v(in)=0.82 v(xfb.filt)=0.97
+
+.control
+save v(sh_out) v(csa_out) v(vref_csa) v(ptq)
+
+* 100 fC from the operating point: the shaper output against its baseline; one step is about
+* 2.5 mV, so recovery is the last time that it is a step away
+tran 20n 420u 0 200n
+let tq = v(ptq)[0]
+meas tran base find v(sh_out) at={tq-50n}
+let error_mv = (v(sh_out) - base) * 1e3
+foreach after 10 20 30 50 100 200 400
+  meas tran offset find error_mv at={tq+$after*1e-6-1n}
+  echo "shaper_offset_{$after}us_mv = $&offset"
+end
+let away = abs(error_mv)
+meas tran last when away=2.5 cross=LAST
+let recovery_us = (last - tq) * 1e6
+echo "recovery_us = $&recovery_us"
+
+* power-up: a 10 us supply ramp with no charge. The reset settles the CSA with its sub-nA current;
+* settling is the last time that the CSA output is 1 mV, or the shaper output one step, from
+* where it rests at 5 ms.
+alterparam qin = 0
+alterparam vstart = 0
+alterparam tramp = 10u
+reset
+tran 100n 5m uic
+meas tran csa_rest find v(csa_out) at=5m
+meas tran sh_rest find v(sh_out) at=5m
+let csa_offset_mv = (csa_rest - v(vref_csa)[length(time) - 1]) * 1e3
+echo "csa_offset_mv = $&csa_offset_mv"
+let away = abs(v(csa_out) - csa_rest) * 1e3
+meas tran csa_settled when away=1 cross=LAST
+let powerup_csa_us = csa_settled * 1e6
+echo "powerup_csa_us = $&powerup_csa_us"
+let away = abs(v(sh_out) - sh_rest) * 1e3
+meas tran sh_settled when away=2.5 cross=LAST
+let powerup_shaper_us = sh_settled * 1e6
+echo "powerup_shaper_us = $&powerup_shaper_us"
+.endc
+.end

@@ -1,0 +1,27 @@
+achrun model: the whole channel converting 8 fC on the transistors
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELL@
+.include @BENCH@/strip.spice
+.include @CELLS@/achrun_channel.spice
+.include @CTRL@
+.include @BENCH@/channel.spice
+
+.param qin=8f tq=0.61u
+
+.option reltol=1e-3
+
+* The reset's sub-nA current would take milliseconds to settle the CSA, so the run rests on
+* the operating point.
+.nodeset v(in)=0.82 v(xchan.xfb.filt)=0.97
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done) v(xchan.hold)
+
+* long enough for a conversion that overflows
+tran 1n 8.3u 0 5n
+wrdata channel.data v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done)
+.endc
+.end

@@ -1,0 +1,43 @@
+achrun model: held amplitude against charge, front end and hold path at one corner
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELL@
+.include @BENCH@/strip.spice
+.include @BENCH@/frontend.spice
+
+* the charge at 0.61 us and the hold instant of the channel decks: the logic lowers track 39.6
+* clocks after a trigger at that phase, and starts the run-down two clocks later
+.param qin=8f tq=0.61u thold=0.99u tgap=50n
+
+vdd vdd 0 {vdd}
+xstrip in sig 0 strip
+iq sig 0 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+vtrk trk 0 pwl(0 {vdd} {tq+thold} {vdd} {tq+thold+0.1n} 0)
+vrden rden 0 dc 0
+
+.nodeset v(in)=0.82 v(xfb.filt)=0.97
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(hold)
+
+* shaped pulse at the hold node while tracking
+alterparam thold = 1
+reset
+tran 2n 4u 0 10n
+wrdata pulse.data v(hold)
+
+* held value at the start of the run-down, one run for each charge
+alterparam thold = 0.99u
+foreach charge 0 4 8 12 16
+  alterparam qin = {$charge}f
+  reset
+  tran 2n 1.7u 0 10n
+  meas tran held find v(hold) at=1.65u
+  meas tran hold_start find v(hold) at=1.62u
+  echo "held_{$charge}fc_v = $&held"
+  echo "hold_start_{$charge}fc_v = $&hold_start"
+end
+.endc
+.end
