@@ -28,6 +28,11 @@ vrden rden 0 dc 0
 
 vtq ptq 0 dc {tq}
 
+* With the project's tolerances the power-up run stops on a too-small time step in the strip's
+* diode between 3 and 6 ms at ss_0c. A relative tolerance of 1e-3 and an absolute one of 10 pA
+* carry it through, and leave the 100 fC recovery within 0.02 us of the tighter run.
+.option reltol=1e-3 abstol=1e-11
+
 .nodeset v(in)=0.82 v(xfb.filt)=0.97
 
 .control
@@ -48,25 +53,29 @@ meas tran last when away=2.5 cross=LAST
 let recovery_us = (last - tq) * 1e6
 echo "recovery_us = $&recovery_us"
 
-* power-up: a 10 us supply ramp with no charge. The reset settles the CSA with its sub-nA current;
-* settling is the last time that the CSA output is 1 mV, or the shaper output one step, from
-* where it rests at 5 ms.
+* power-up: a 10 us supply ramp with no charge. The reset settles the CSA with its sub-nA current
+* and the baseline holder then settles the shaper; settling is the last time that the CSA output
+* is 1 mV, or the shaper output one step, from its operating point.
+set base = "$&base"
+let csa_op = v(csa_out)[0]
+set csa_op = "$&csa_op"
 alterparam qin = 0
 alterparam vstart = 0
 alterparam tramp = 10u
 reset
-tran 100n 5m uic
-meas tran csa_rest find v(csa_out) at=5m
-meas tran sh_rest find v(sh_out) at=5m
-let csa_offset_mv = (csa_rest - v(vref_csa)[length(time) - 1]) * 1e3
-echo "csa_offset_mv = $&csa_offset_mv"
-let away = abs(v(csa_out) - csa_rest) * 1e3
+tran 100n 60m 0 1u
+let away = abs(v(csa_out) - $csa_op) * 1e3
 meas tran csa_settled when away=1 cross=LAST
 let powerup_csa_us = csa_settled * 1e6
 echo "powerup_csa_us = $&powerup_csa_us"
-let away = abs(v(sh_out) - sh_rest) * 1e3
+let away = abs(v(sh_out) - $base) * 1e3
 meas tran sh_settled when away=2.5 cross=LAST
 let powerup_shaper_us = sh_settled * 1e6
 echo "powerup_shaper_us = $&powerup_shaper_us"
+let sh_end_mv = away[length(away) - 1]
+echo "shaper_end_mv = $&sh_end_mv"
+if sh_end_mv gt 2.5
+  echo "Error: the shaper output is still $&sh_end_mv mV from its operating point at the end of the run"
+end
 .endc
 .end
