@@ -11,15 +11,21 @@ achrun recovery: shaper baseline after a 100 fC over-range event, and the CSA af
 .include ../cells/achrun_sh.spice
 .include ../cells/achrun_rundown.spice
 .include ../cells/achrun_comp.spice
-.include strip.spice
 .include frontend.spice
 
 .param vdd=1.2 qin=100f tq=2u vstart={vdd} tramp=1n
 
 * full supply from the operating point, or a ramp from 0 for power-up
-vdd vdds 0 pwl(0 {vstart} {tramp} {vdd})
-rvdd vdds vdd 1
-xstrip in sig 0 strip
+vdd vdd 0 pwl(0 {vstart} {tramp} {vdd})
+* The strip's reverse current as a 0.2 nA source: with its diode the power-up run stops on a
+* too-small time step between 0.3 and 6 ms at some corners.
+xstrip in sig 0 strip_source
+
+.subckt strip_source pad sig back
+cdet sig back 10p
+ileak back sig dc 0.2n
+rstrip sig pad 50
+.ends strip_source
 iq sig 0 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
 
 * tracking, sink off
@@ -28,10 +34,6 @@ vrden rden 0 dc 0
 
 vtq ptq 0 dc {tq}
 
-* With the project's tolerances the power-up run stops on a too-small time step in the strip's
-* diode between 3 and 6 ms at ss_0c. A relative tolerance of 1e-3 and an absolute one of 10 pA
-* carry it through, and leave the 100 fC recovery within 0.02 us of the tighter run.
-.option reltol=1e-3 abstol=1e-11
 
 .nodeset v(in)=0.82 v(xfb.filt)=0.97
 
