@@ -1,11 +1,13 @@
 Corners, crossings and recorded runs
 ====================================
 
-The locked corners (tt, ss_0c, ss_70c, ff_70c) are CI's. Three runs that are too long for CI are
+The locked corners (tt, ss_0c, ss_70c, ff_70c) are CI's. Four runs that are too long for CI are
 make targets, recorded here with every figure, failures too: the channel's benches at the
-crossings of the specification's ranges, the pedestal over 200 mismatch samples, and an
-over-range event. All of them simulate the extracted core. The full records, written by the make
-targets, are doc/record/crossings.md, doc/record/pedestal200.md and doc/record/overrange.md.
+crossings of the specification's ranges, the pedestal over 200 mismatch samples, an over-range
+event on the whole channel, and the front end's recovery from 100 fC and from power-up. All of
+them simulate the extracted core. The full records, written by the make targets, are
+doc/record/crossings.md, doc/record/pedestal200.md, doc/record/overrange.md and
+doc/record/recovery.md.
 
 Crossings
 ---------
@@ -270,5 +272,43 @@ state sticks. The CSA output clips at 0.75 V (ss_0c) and 0.93 V (ff_70c). At ss_
 output is back within about half a step (1.25 mV) 19 us after the charge, and the later 8 fC
 codes lie within one code of the lone event's. At ff_70c the shaper output still sits 6.6 mV
 (about 2.6 steps) below its baseline 19 us after the charge, and both later 8 fC events read
-two codes low, so the recovery there is longer than 20 us. That is a design failure that is not
-mended yet; it stands in signoff/pending and doc/failures.rst.
+two codes low, so the recovery there is longer than 20 us. That is a design failure
+(doc/failures.rst). It is not mended; the recovery runs below measure it, and the datasheet asks
+for 40 us after an over-range event.
+
+Recovery and power-up
+---------------------
+
+``make -j4 recovery`` runs bench/recovery.spice (corners/recovery.toml) at CI's four corners on
+commit d217cd0. The front end tracks 100 fC from its operating point for 420 us, then powers up
+from a 10 us supply ramp and runs for 60 ms. The strip's leakage is a 0.2 nA source in this deck,
+because its diode stopped the power-up run (doc/failures.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shaper offset 10, 20, 30 and 50 us after 100 fC (mV)
+     - recovery to one step (us)
+     - power-up, shaper within one step (ms)
+   * - tt
+     - -0.3, -2.6, -2.5, -0.7
+     - 30.7
+     - 6.2
+   * - ss_0c
+     - 8.5, -1.1, -1.3, -1.2
+     - 11.4
+     - 8.5
+   * - ss_70c
+     - 12.9, 1.6, 0.7, 0.3
+     - 14.8
+     - 7.4
+   * - ff_70c
+     - -5.6, -5.8, -2.8, -2.4
+     - 30.5
+     - 4.1
+
+The recovery at tt and ff_70c lasts as long as the reset takes to discharge the clipped CSA
+output, about 40 us, so the datasheet asks for 40 us between an over-range event and the next
+one. Power-up settling is set by the reset charging the strip node with its sub-nA current and
+then by the baseline holder, and lies under 10 ms at every corner.

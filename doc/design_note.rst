@@ -99,12 +99,15 @@ within 0.5 LSB at ss_0c and ss_70c (event_spacing_mismatch_20us). At tt the tail
 (spacing, event_spacing).
 
 An over-range event of 100 fC reads 255 with ovf set, and the logic converts every later event.
-The CSA output clips (near 0.75 V at ss_0c and 0.93 V at ff_70c) and recovers at the reset's
-full tail current. The over-range recovery time, from the charge until the shaper output stays
-within half a step of its baseline, is about 19 us at ss_0c, where 8 fC events 20 and 30 us
-later read within one code of a lone one. At ff_70c it is longer than 20 us: the shaper output
-still sits 2.6 steps low 19 us after the charge and the later 8 fC events read two codes low.
-This is listed as a design failure (make overrange, doc/corners.rst).
+The CSA output clips (near 0.75 V at ss_0c and 0.93 V at ff_70c) and the reset removes the
+charge at its full tail current, which takes tens of microseconds. The replica follows the reset
+during that ramp, but not exactly, so the shaper output sits a few millivolts off its baseline
+until the ramp ends. The recovery, the last time that the shaper output is one step (2.5 mV)
+from its baseline, is 11 us at ss_0c and 15 us at ss_70c but 31 us at tt and ff_70c, where it
+sits 5.8 mV low 20 us after the charge (make recovery, front end on the extracted core). The
+whole channel at ff_70c reads 8 fC events 20 and 30 us after 100 fC two codes low (make
+overrange). The datasheet therefore asks for 40 us after an over-range event, and 20 us after
+any other.
 
 The drawn core
 --------------
@@ -234,8 +237,8 @@ channel. d_cosim cannot restart, so each of these decks runs one transient, and 
 converts its five charges 10 us apart in rising order; that is shorter than the minimum event
 spacing, and the tail of the 8 fC event adds at most about half a step to the 16 fC code. The
 power deck runs the logic as kit transistors over one 16 fC cycle. On the extracted core the
-transfer deck takes about 20 minutes of CPU at one corner, over the plan's 10 minutes for one
-run; CI's total stays within its budget (README).
+transfer deck took about 5 minutes at one corner in CI's run of commit 31cc1dd, and about 20
+minutes on the machine of the earlier records; CI's total stays within its budget (README).
 
 Noise
 -----
@@ -248,3 +251,42 @@ more than 1 mV. The strip's diode and every rppd resistor contribute thermal or 
 The input device gives the largest share; the pole-zero replica's fold and sink add shot noise
 into pz, which the ratio of six divides less than the earlier twelve did, so the ENC rose from
 about 530 e to 612 e at tt, and it is 591 to 674 e over the corners.
+
+Error model
+-----------
+
+The model (model/achrun_model.py) predicts the code from block figures at one corner, and the
+bench ``model`` makes those figures and checks the prediction against the transistors in one
+run. Its decks (model/decks) simulate, through signoff's header and netlist, the front end held
+at the logic's hold instant for 0 to 16 fC, the hold capacitor run down by the sink with the
+comparator on it, the comparator's trip point at DC, and the front end's noise. The held value
+is fitted with a quadratic in the charge. At the sink's start the node has drooped over the rest
+of the settling gap and taken a step of about 1 mV, and it then falls at the fitted run-down
+slope, so the count is
+
+   (V_held(Q) - droop x gap + step - vth - offset) / slope / T + delay / T + 2
+
+rounded down and saturated at 255. The same bench converts 8 fC on the whole channel with the
+gate netlist in Icarus, and the model meets it within one code at every corner
+(model_agreement). The model's INL, against the line through its 0 and 16 fC ends, is the held
+value's bow of 0.21 to 0.32 LSB, and its code noise is 1.1 to 1.2 LSB rms. Its span and
+overflow flag are held to the transfer rows' limits (model_span, model_no_overflow), which is
+how a run-down unit left out is caught (tests/faults/rundown_unit.patch). The measurements
+(model/measure.py) have known-answer tests in tests/test_measure.py.
+
+Conversion control
+------------------
+
+rtl/achrun_ctrl.sv synchronises trig and cmp with two flip-flops each and uses one counter for
+the hold delay, the settling gap and the run-down. Its testbench (bench/logic) compares the RTL
+and the synthesised gate netlist every clock with a reference model of the sequence, and checks
+the hold instant at 35 trigger phases, every code from 0 to 255, over-range with the comparator
+never falling, a comparator already low, triggers during a conversion, reset in ten phases and
+30 events 20 us apart (logic_bench). The reset test starts every flip-flop of the gate netlist
+unknown and looks for X or Z on the outputs after reset (logic_reset). flow/orfs.sh takes the
+logic through the kit's stock OpenROAD flow at 40 MHz with the slow and fast corners repaired
+and 5% derates, and flow/slack.tcl times the routed block one corner at a time, with the
+flow's nominal extraction at both; the worst slack
+is 0.39 ns slow and 0.13 ns fast, a hold margin (logic_flow). rst_n is timed as a synchronous
+release, so the chip's reset must be released on clk.
+

@@ -261,5 +261,46 @@ Over-range recovery at ff_70c
    after it read 105 against 107 for a lone event. The offset is flat over 9 us, so it comes
    from a node far slower than the shaping: the holder's integrator or the reset's filt node,
    which both see a 100 fC event for several microseconds. The run did not save those nodes,
-   so the cause is not settled and the failure is not mended; it stands in signoff/pending. At
+   so the cause was not settled and the failure is not mended; it stood in signoff/pending. At
    ss_0c the output is back within half a step after about 19 us.
+   A scratch run of the front end's recovery deck at ff_70c later saved the CSA output and the
+   reset's filt node: the clipped CSA output falls linearly at the reset's full tail current for about
+   40 us after 100 fC, and the shaper's offset lasts as long as that ramp, which points at the
+   replica's tracking of the saturated reset. Recovery to one step is 31 us at tt and ff_70c
+   (make recovery).
+   The design was not changed; the datasheet asks for 40 us after an over-range event.
+
+Error model, its bench and the logic
+------------------------------------
+
+These come from the model bench at one corner (extracted core) and the logic's own runs.
+
+Model five codes low
+   The first model read 111 for 8 fC at tt against 116 on the transistors. The run-down fit
+   returned the line's value at the start of its window, 100 ns after the sink's start, and the
+   bench took it as the value at the start, so the step as the sink is switched in read -10.9 mV
+   instead of -1.0 mV. The line is now carried back to the sink's start, and the model agrees
+   within one code at every corner.
+
+Kit models missing in the model's decks
+   The model bench wrote its own .spiceinit into its run folder, which ngspice read in place of
+   signoff's, so the kit's OSDI models were never loaded and the first deck stopped. The decks
+   now set their wrdata options themselves and the bench fails when SPICE_USERINIT_DIR is unset.
+
+A run-down unit left out went unseen by the span
+   With one of the two sink units removed, the model's codes nearly double, but 16 fC saturates
+   at 255, so the span from 0 fC (51) to 255 was 204 codes and inside the row's limits at ss_0c.
+   The model now also gives its overflow flag for 16 fC, and the fault is caught by
+   model_no_overflow at every corner.
+
+Power-up run stopped in the strip's diode
+   The front end's power-up run to 60 ms stopped on a too-small time step between 0.3 and 6 ms,
+   in the strip's leakage diode or at the supply node, at one corner or another for every
+   setting of tolerance and step tried. The recovery deck now models the leakage as a 0.2 nA
+   source and drives the supply without series resistance, and it runs at every corner.
+
+Counter comment
+   The logic testbench showed that the settling gap does not restart the counter from 0, as
+   the RTL's comment said; it runs on from 37 to 38, which still gives two clocks. The comment
+   was corrected and the logic is unchanged.
+

@@ -1,0 +1,550 @@
+achrun datasheet
+================
+
+achrun is one readout channel for a silicon-strip beam-profile monitor. It takes the charge of
+one n-in-p strip of 10 pF and converts it to an 8-bit Wilkinson code, with 16 fC full scale and
+no trim, on IHP SG13G2 at 1.2 V. A charge-sensitive amplifier with a continuous reset feeds a
+first-order CR-RC shaper with 1 us peaking, the peak is held on 4 pF, and a 400 nA sink runs the
+held value down while an 8-bit counter at 40 MHz runs, until a comparator sees the threshold.
+The CSA, its feedback and the shaper are drawn in Magic, and the figures below simulate their
+extraction wherever the table says "extracted core".
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - pin
+     - direction
+     - function
+   * - vdda, vssa
+     - supply
+     - analog supply and ground, 1.08 to 1.32 V
+   * - vddd, vssd
+     - supply
+     - supply and ground of the control logic, same voltage as vdda
+   * - in
+     - input
+     - strip readout node, DC-coupled; the CSA holds it near 0.8 V and takes up to 0.2 nA of
+       strip leakage
+   * - iref
+     - input
+     - 1 uA reference current into the pin; it sets the run-down current and the pedestal
+   * - vth
+     - input
+     - comparator threshold, 0.30 V through at most 1 kohm; the baseline sits 50 mV above it
+   * - clk
+     - input
+     - 40 MHz clock
+   * - rst_n
+     - input
+     - reset, active low, asserted at any time and released on a rising edge of clk (the flow
+       times its release as a synchronous input)
+   * - trig
+     - input
+     - event trigger, rising edge with the charge's arrival, asynchronous to clk
+   * - code0 to code7
+     - output
+     - code, least significant bit first, valid while done is high and 0 otherwise
+   * - ovf
+     - output
+     - overflow, set with code 255 when the comparator has not fallen by the 255th count
+   * - done
+     - output
+     - conversion finished, high from the end of the run-down until the next accepted trigger
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - quantity
+     - value
+     - note
+   * - supply
+     - 1.08 to 1.32 V
+     - corners at 1.08 V (ss) and 1.32 V (ff)
+   * - temperature
+     - 0 to 70 C
+     -
+   * - strip capacitance
+     - 10 pF
+     - stable from 2 to 20 pF
+   * - strip leakage
+     - 0.2 nA
+     -
+   * - input charge, full scale
+     - 16 fC
+     - electrons from the strip (input pulled down)
+   * - reference current iref
+     - 1 uA
+     -
+   * - threshold vth
+     - 0.30 V
+     -
+   * - clock
+     - 40 MHz
+     -
+   * - event spacing
+     - at least 20 us
+     - at least 40 us after an over-range event
+
+Conversion
+----------
+
+A trigger is synchronised by two flip-flops, and track falls 39 to 40 clocks after its rising
+edge, depending on the trigger's phase to the clock (0.975 to 1.000 us), so the pulse is held
+near its peak. Two clocks later rd_en switches the sink onto the hold capacitor. The counter
+runs until the synchronised comparator falls, so the code is floor(t / T) + 2, where t is the
+time from the rise of rd_en to the comparator's fall and T is 25 ns. A conversion lasts at most
+about 1.05 us plus 257 clocks, 7.5 us, and a trigger during a conversion is ignored.
+
+.. image:: transfer_curve.png
+   :alt: Model code against charge at tt with the five codes of the transfer bench on the transistors
+
+The model line is the error model at tt; the points are the codes of the whole channel on the
+transistors with the extracted core, 24, 47, 70, 115 and 207 for 0, 2, 4, 8 and 16 fC (transfer
+bench at tt). Both come from ``make plots`` on commit 32cce91 (doc/record/plots.md).
+
+Results
+-------
+
+The table is spec/table.md of CI's whole ``signoff run signoff/achrun.toml`` on a clean clone of
+commit 31cc1dd, with a column added here for the netlist: "extracted core" means the drawn CSA,
+feedback and shaper from their reduced extraction and the other blocks as schematics with
+estimated wire loads; "schematic" means no drawn block takes part; "model" means a figure of the
+Python error model, whose block parameters come from runs with the extracted core. signoff's
+status column reads "on the schematic" for every analog row of this configuration (its notes
+list only the undrawn blocks as SPICE). The logic rows come from Icarus and the OpenROAD flow.
+The drawn core's own run (drc, lvs and peaking on signoff/achrun_core.toml) ended SIGNOFF PASS in
+the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 10 7 13 12
+
+   * - row
+     - limit
+     - worst
+     - unit
+     - where
+     - netlist
+   * - Code span for 16 fC above the 0 fC code, typical corner
+     - 150 to 210
+     - 183
+     - codes
+     - tt
+     - extracted core
+   * - Smallest code step between 0, 2, 4, 8 and 16 fC
+     - at least 1
+     - 22
+     - codes
+     - ss_70c
+     - extracted core
+   * - Code for 0 fC
+     - 4 to 40
+     - 28 (19 at least)
+     - codes
+     - ss_0c
+     - extracted core
+   * - Code span for 16 fC above the 0 fC code
+     - 150 to 210
+     - 176 (183 at most)
+     - codes
+     - ff_70c
+     - extracted core
+   * - Overflow flag after 16 fC
+     - at most 0
+     - 0
+     -
+     - every corner
+     - extracted core
+   * - Shaper peaking time, 10 pF strip
+     - 0.7 to 1.3
+     - 1.196 (0.812 at least)
+     - us
+     - ss_70c
+     - extracted core
+   * - ENC from .noise, 10 pF and 0.2 nA
+     - at most 900 (goal 700)
+     - 674
+     - e
+     - ss_70c
+     - extracted core
+   * - Pedestal sigma, 20 mismatch samples
+     - at most 2
+     - 0.90
+     - LSB
+     - ss_70c
+     - extracted core
+   * - Code for 8 fC in each of 10 mismatch samples
+     - at least 1, no overflow
+     - 114 to 121
+     - codes
+     - ss_0c, ss_70c
+     - extracted core
+   * - Hold droop over the 6.4 us conversion
+     - at most 0.5
+     - 0.043
+     - LSB
+     - ff_70c
+     - schematic
+   * - CSA phase margin, 2 pF and 20 pF strips
+     - at least 55
+     - 82.6
+     - deg
+     - ss_0c, 2 pF
+     - extracted core
+   * - Shaper loop phase margin
+     - at least 55
+     - 61.2
+     - deg
+     - ff_70c
+     - extracted core
+   * - Bias start-up after fast and slow supply ramps
+     - at most 20
+     - 7.7
+     - us
+     - ss_70c
+     - schematic
+   * - Channel power over a 16 fC cycle, logic included
+     - at most 240
+     - 177.7
+     - uW
+     - tt
+     - extracted core
+   * - Model against transistors, code for 8 fC
+     - at most 3
+     - 1
+     - LSB
+     - tt, ss_70c
+     - model and extracted core
+   * - Model INL, 0 to 16 fC (stretch)
+     - at most 0.5
+     - 0.32
+     - LSB
+     - ff_70c
+     - model
+   * - The model's span for 16 fC
+     - 150 to 210
+     - 177 to 184
+     - codes
+     - every corner
+     - model
+   * - The model's overflow flag for 16 fC
+     - at most 0
+     - 0
+     -
+     - every corner
+     - model
+   * - Failed checks of the logic testbench
+     - at most 0
+     - 0
+     -
+     - RTL and gates
+     - Icarus
+   * - Unknown outputs after reset
+     - at most 0
+     - 0
+     -
+     - gates
+     - Icarus
+   * - Violations after detailed routing
+     - at most 0
+     - 0
+     -
+     -
+     - OpenROAD
+   * - Worst slack with 5% derate, slow and fast
+     - at least 0
+     - 0.387 and 0.128
+     - ns
+     - slow, fast
+     - OpenROAD
+   * - vref_sh movement during a 16 fC pulse
+     - at most 0.1
+     - 0.071
+     - mV
+     - ff_70c
+     - extracted core
+   * - Tail of 16 fC at the next hold instant, 10 us later
+     - -0.5 to 0.5
+     - 0.09
+     - LSB
+     - tt
+     - extracted core
+   * - CSA cascode Vds above Vdsat
+     - at least 0
+     - 64
+     - mV
+     - tt
+     - extracted core
+   * - CSA loop gain at 1 MHz
+     - at least 6
+     - 8.4
+     - dB
+     - ff_70c, 20 pF
+     - extracted core
+   * - Held amplitude for 8 fC against the line from 0 to 16 fC
+     - -0.5 to 0.5
+     - -0.38
+     - LSB
+     - ss_0c
+     - extracted core
+   * - Tail of 16 fC 10 us later, 20 mismatch samples
+     - -0.5 to 0.5
+     - 1.16 (missed)
+     - LSB
+     - ss_70c
+     - extracted core
+   * - Tail of 16 fC 20 us later, 20 mismatch samples
+     - -0.5 to 0.5
+     - -0.42
+     - LSB
+     - ss_0c
+     - extracted core
+
+Every row is met except the tail 10 us after a full-scale event over mismatch, which is the
+reason for the 20 us event spacing (signoff/pending lists it with its three attempts).
+
+Error model
+-----------
+
+The model (model/achrun_model.py) builds the code from block runs at the same corner. The held
+value is a quadratic in the charge, fitted to the front end held at the logic's hold instant
+for 0, 4, 8, 12 and 16 fC. The hold node then droops over the last 30 ns of the settling gap
+and takes a step as the sink is switched in, after which it falls at the run-down slope. The
+comparator falls its delay after the node passes the threshold plus its offset, and the
+synchroniser adds two counts. The code noise is the ENC carried through the held gain and the
+run-down step. The INL is taken against the straight line through the 0 and 16 fC ends of the
+model's code before rounding, in steps of 0.25 fC.
+
+.. list-table:: Model parameters and figures (make plots on commit 32cce91, extracted core)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_0c
+     - ss_70c
+     - ff_70c
+   * - peaking time (us)
+     - 0.98
+     - 1.19
+     - 1.20
+     - 0.81
+   * - held gain (mV/fC)
+     - 28.2
+     - 25.4
+     - 25.1
+     - 30.0
+   * - comparator offset (mV)
+     - -0.55
+     - -0.95
+     - -1.05
+     - -0.05
+   * - comparator delay (ns)
+     - 55
+     - 62
+     - 61
+     - 51
+   * - run-down step, one LSB (mV)
+     - 2.46
+     - 2.24
+     - 2.24
+     - 2.73
+   * - step as the sink is switched in (mV)
+     - -1.03
+     - -1.12
+     - -1.29
+     - -0.45
+   * - ENC (e)
+     - 613
+     - 592
+     - 675
+     - 660
+   * - code noise (LSB rms)
+     - 1.12
+     - 1.08
+     - 1.21
+     - 1.16
+   * - model code for 0 fC
+     - 23
+     - 28
+     - 27
+     - 18
+   * - model code for 8 fC
+     - 115
+     - 119
+     - 117
+     - 107
+   * - transistor code for 8 fC
+     - 116
+     - 119
+     - 118
+     - 107
+   * - model span for 16 fC (codes)
+     - 184
+     - 182
+     - 181
+     - 177
+   * - model INL (LSB)
+     - 0.21
+     - 0.31
+     - 0.31
+     - 0.32
+
+.. image:: model_inl.png
+   :alt: Model INL against charge at the four corners, a bow of 0.2 to 0.3 LSB at mid-scale
+
+The INL is the held value's curvature, largest at mid-scale. The run-down is taken as straight;
+its fit leaves at most 0.47 mV (0.2 LSB) of residual, which the model does not carry. The droop
+with the sink steered away is below 0.002 LSB per microsecond at every corner.
+
+Shaped pulse
+------------
+
+.. image:: shaped_pulse.png
+   :alt: Hold node against time after an 8 fC charge at the four corners, peaking at 0.8 to 1.2 us
+
+The hold node tracks the shaper output for 8 fC at the four corners (model bench, extracted
+core). The hold instant, 0.975 to 1.000 us after the trigger, lies within 2.5% of the peak at
+every corner.
+
+Noise
+-----
+
+The ENC is 591 to 674 e over the corners with a 10 pF strip and 0.2 nA of leakage (enc bench,
+extracted core). ngspice has no periodic noise analysis, so this is an estimate from .noise of
+the front end while tracking, divided by the charge gain at the peak. The hold switch's kT/C
+noise on 4 pF (32 uV) and the comparator's noise are not in it. At the held gain this is 1.1 to
+1.2 LSB rms of code noise, and the pedestal sigma over mismatch is 0.90 LSB.
+
+Power
+-----
+
+The channel takes 177.7 uW at tt over a 16 fC conversion cycle, 160.4 uW analog and 17.4 uW logic
+(power bench in CI's run, logic as kit transistors). The analog power by block is the quiescent
+power at tt while tracking (block_power bench in make plots on commit 32cce91).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - block
+     - power (uW)
+     - netlist
+   * - achrun_csa
+     - 92.3
+     - extracted
+   * - achrun_shaper, with its reference buffer and baseline holder
+     - 49.3
+     - extracted
+   * - achrun_bias
+     - 12.7
+     - schematic
+   * - achrun_comp
+     - 3.6
+     - schematic
+   * - achrun_ref
+     - 2.4
+     - schematic
+   * - achrun_rundown
+     - 0.5
+     - schematic
+   * - achrun_feedback
+     - 0.07
+     - extracted
+   * - achrun_sh
+     - 0.0
+     - schematic
+   * - analog total
+     - 160.8
+     -
+   * - achrun_ctrl (16 fC cycle)
+     - 17.4
+     - kit transistors
+
+The reference current is supplied from outside and is not counted.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - block
+     - area (um^2)
+     - source
+   * - achrun_csa
+     - 13076 (171 x 76 um)
+     - drawn, CI's run
+   * - achrun_feedback
+     - 24664 (145 x 171 um)
+     - drawn, CI's run
+   * - achrun_shaper
+     - 45549 (193 x 236 um)
+     - drawn, CI's run
+   * - achrun_ctrl, placed and routed
+     - 10601 die, 4349 core, 1834 cells
+     - OpenROAD flow, logic_flow in CI's run
+   * - bias, reference, hold, run-down and comparator
+     - not drawn
+     -
+
+.. image:: core_layout.png
+   :alt: The three drawn cells of the core stacked as a column, CSA at the top
+
+Power-up and over-range recovery
+--------------------------------
+
+After a supply ramp of 10 us the reset charges the strip node with its sub-nA current, and the
+baseline holder then settles the shaper. Power-up settling is the last time that the shaper
+output is one step (2.5 mV) from its operating point. An over-range event of 100 fC clips the
+CSA, which the reset then discharges at its full tail current; recovery is the last time that
+the shaper output is one step from its baseline. Both come from ``make recovery`` on commit
+d217cd0 (doc/record/recovery.md), front end with the extracted core, tracking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_0c
+     - ss_70c
+     - ff_70c
+   * - power-up settling, shaper within one step (ms)
+     - 6.2
+     - 8.5
+     - 7.4
+     - 4.1
+   * - recovery from 100 fC, within one step (us)
+     - 30.7
+     - 11.4
+     - 14.8
+     - 30.5
+   * - shaper offset 20 us after 100 fC (mV)
+     - -2.6
+     - -1.1
+     - 1.6
+     - -5.8
+
+A 100 fC event reads 255 with ovf set, and the logic converts every later event (make overrange,
+doc/corners.rst). At tt and ff_70c the shaper output still sits up to 2.3 steps low 20 us after
+it, so after an over-range event the next event must come at least 40 us later. Power-up
+settling is under 10 ms at every corner, and bias start-up alone takes at most 7.7 us.
+
+Event spacing
+-------------
+
+Events must be at least 20 us apart. At that spacing the tail of a full-scale event moves the
+next code by at most 0.42 LSB over 20 mismatch samples at ss_0c and ss_70c; 10 us later it moves
+it by up to 1.16 LSB, which misses the 0.5 LSB of the project's row. One crossing outside CI's
+corners (ss, 1.32 V, 0 C) leaves one sample of 20 at -0.60 LSB at 20 us (doc/corners.rst). After
+an over-range event the spacing is 40 us, as above.

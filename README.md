@@ -8,7 +8,7 @@ trim. It follows the ASTRA strip channel, moved to 1.2 V low-voltage devices, ca
 ```
  strip (bench)   achrun_csa + achrun_feedback     achrun_shaper              achrun_sh        achrun_comp
  10 pF, 0.2 nA --in-[PMOS folded cascode]-csa_out-[C1 | R1 || amp, R2 C2, R3]-sh_out-[CMOS sw]-hold-[+    ]--cmp--+
-                     |  Cf 250 fF, Krummenacher |  pz <- 12x reset replica         track    |  4 pF vth-[-    ]       |
+                     |  Cf 250 fF, Krummenacher |  pz <- 6x reset replica          track    |  4 pF vth-[-    ]       |
                      +--------------------------+  vref buffer, baseline holder             |                         |
                                                                       achrun_rundown --400 nA sink (rd_en)            |
  iref 1 uA (bench) -- achrun_ref --> sink biases, vref_sh = vth + 1 uA x 50 kohm                                      |
@@ -18,28 +18,31 @@ trim. It follows the ASTRA strip channel, moved to 1.2 V low-voltage devices, ca
 ```
 
 A charge makes the CSA output step up by Q/Cf. The shaper turns the step into a pulse that
-peaks about 1.0 us later at the hold node, the logic holds it 38 to 39 clocks after the trigger,
+peaks about 1.0 us later at the hold node, the logic holds it 39 to 40 clocks after the trigger,
 and a 400 nA sink runs the 4 pF hold capacitor down while an 8-bit counter runs, until the
 comparator sees the threshold vth. The baseline sits 50 mV above vth, so 0 fC reads 19 to
-28 codes over the corners. Events must be at least 20 us apart. The CSA, its feedback and the
+28 codes over the corners. Events must be at least 20 us apart, and 40 us after an over-range
+event. The CSA, its feedback and the
 shaper are drawn in Magic, and every bench of the channel simulates their extraction.
-doc/design_note.rst explains the design, doc/design_review.rst the reviews, doc/corners.rst the
-crossings and the long recorded runs, and doc/failures.rst the design failures met so far.
+doc/datasheet.rst gives the pins, conditions and figures, doc/design_note.rst explains the
+design, doc/design_review.rst the reviews, doc/corners.rst the crossings and the long recorded
+runs, and doc/failures.rst the design failures met so far.
 
 ## Results
 
 The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
-of commit 4d76bac (build/signoff/achrun_core and build/signoff/achrun), with a column added here
-for the netlist. This commit differs from that one in this README and in a refactor whose
-outputs were checked unchanged: the core's GDS (empty XOR on every layer), its reduced netlists
-(byte for byte) and the tt figures of peaking, enc, csa_loop and shaper_loop. The drawn CSA, feedback
-and shaper are simulated from their reduced extraction in every bench that holds them; the other
-blocks are schematics with estimated wire loads. signoff's status column reads "on the schematic"
-for every row of the channel's configuration, while the same run's notes list only the undrawn
-blocks as simulated from SPICE. Rows not measured have no bench yet; they, the row that misses
-after three attempts and the parts not built are listed in signoff/pending, so the channel's run
-ends SIGNOFF OPEN. The drawn core's own run (drc, lvs, its peaking row and its planted layout
-fault) ends SIGNOFF PASS.
+of commit 31cc1dd (build/signoff/achrun_core and build/signoff/achrun), with a column added here
+for the netlist. Later commits change only the documents, the records and the deck of the
+recovery run, which CI does not run. The drawn CSA, feedback and shaper are simulated from their
+reduced extraction in every bench that holds them; the other blocks are schematics with estimated
+wire loads. Model rows are figures of the Python error model, whose block runs use the extracted
+core. signoff's status column reads "on the schematic" for every analog row of the channel's
+configuration, while the same run's notes list only the undrawn blocks as simulated from SPICE.
+The one row missed, the tail 10 us after a full-scale event over mismatch, is out of reach after
+three recorded attempts and is listed in signoff/pending, so the channel's run ends SIGNOFF OPEN.
+The drawn core's own run (drc, lvs, its peaking row and its planted layout fault) ends SIGNOFF
+PASS. All four planted faults were caught. doc/datasheet.rst gives the same figures with the
+model's parameters, power by block, recovery and plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -59,13 +62,13 @@ fault) ends SIGNOFF PASS.
 | Shaper amplifier loop phase margin in its CR-RC feedback | at least 55 | 61.218 | deg | ff_70c | 61.218 | 66.068 | met on the schematic | extracted core |
 | Bias start-up time after a fast and a slow supply ramp | at most 20 | 7.6813 | us | ss_70c tramp=1e-06 | 0 | 7.6813 | met on the schematic | schematic |
 | Channel power over a 16 fC conversion cycle, logic included | at most 240 | 177.73 | uW | tt | 177.73 | 177.73 | met on the schematic | extracted core |
-| Model against transistors, code for 8 fC | at most 3 |  | LSB |  |  |  | not measured | none yet |
-| Model integral nonlinearity over 0 to 16 fC, stretch goal | at most 0.5 |  | LSB |  |  |  | not measured (stretch) | none yet |
-| Failed checks of the self-checking logic testbench | at most 0 |  |  |  |  |  | not measured | none yet |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured | none yet |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured | none yet |
-| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | none yet |
-| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | none yet |
+| Model against transistors, code for 8 fC | at most 3 | 1 | LSB | tt | 0 | 1 | met on the schematic | model and extracted core |
+| Model integral nonlinearity over 0 to 16 fC, stretch goal | at most 0.5 | 0.32273 | LSB | ff_70c | 0.2123 | 0.32273 | met on the schematic (stretch) | model |
+| Failed checks of the self-checking logic testbench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates, Icarus |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | gates, Icarus |
+| Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | OpenROAD |
+| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.387 | ns | tt | 0.387 | 0.387 | met | OpenROAD |
+| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1282 | ns | tt | 0.1282 | 0.1282 | met | OpenROAD |
 | Movement of vref_sh while the shaper forms a 16 fC pulse, after its first 300 ns | at most 0.1 | 0.070922 | mV | ff_70c | 0.058944 | 0.070922 | met on the schematic | extracted core |
 | Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | 0.09112 | LSB | tt | 0.09112 | 0.09112 | met on the schematic | extracted core |
 | Vds of the CSA's NMOS cascode above its Vdsat | at least 0 | 64.09 | mV | tt | 64.09 | 88.229 | met on the schematic | extracted core |
@@ -73,6 +76,8 @@ fault) ends SIGNOFF PASS.
 | Held amplitude for 8 fC against the line from 0 to 16 fC | at least -0.5, at most 0.5 | -0.37661 | LSB | ss_0c | -0.37661 | -0.2098 | met on the schematic | extracted core |
 | Tail of a 16 fC event at the hold instant of an event 10 us later, front end, over mismatch | at least -0.5, at most 0.5 | 1.1564 | LSB | ss_70c sample 9 | -0.16428 | 1.1564 | missed on the schematic | extracted core |
 | Tail of a 16 fC event at the hold instant of an event 20 us later, the stated minimum spacing, over mismatch | at least -0.5, at most 0.5 | -0.42275 | LSB | ss_0c sample 17 | -0.42275 | 0.28621 | met on the schematic | extracted core |
+| The model's code span for 16 fC above its 0 fC code | at least 150, at most 210 | 184 | codes | tt | 177 | 184 | met on the schematic | model |
+| The model's overflow flag for 16 fC | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | model |
 
 The drawn core on its own (signoff/achrun_core.toml):
 
@@ -80,20 +85,25 @@ The drawn core on its own (signoff/achrun_core.toml):
 |---|---|---|---|---|---|---|---|
 | Shaper peaking time with a 10 pF strip, drawn CSA, feedback and shaper | at least 0.7, at most 1.3 | 1.1963 | us | ss_70c | 0.81166 | 1.1963 | met |
 
-Drawn block areas (CELL.area_um2 of the same run):
+Areas (CELL.area_um2 of the drawn core's run, and the logic_flow bench of the channel's run):
 
 | block | area | size |
 |---|---|---|
 | achrun_csa | 13076 um^2 | 171 x 76 um |
 | achrun_feedback | 24664 um^2 | 145 x 171 um |
 | achrun_shaper | 45549 um^2 | 193 x 236 um |
+| achrun_ctrl, placed and routed | 10601 um^2 die, 4349 um^2 core, 1834 um^2 of cells | |
+
+On 8 cores that CI run took 10.1 minutes of wall time and 45.9 minutes of CPU (2734 s user,
+19 s system).
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Yosys, Magic, KLayout's Python module, the IHP
-SG13G2 kit in $PDK_ROOT and `signoff`, the project's sign-off command. Only a `signoff run`
-whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on
-signoff/pending.
+The project needs ngspice 45, Icarus Verilog 13, Yosys, Magic, OpenROAD with the flow scripts in
+$FLOW_HOME, KLayout's Python module, NumPy, the IHP SG13G2 kit in $PDK_ROOT and `signoff`, the
+project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything failing is on signoff/pending. `make plots` also needs
+matplotlib (pip).
 
 ```
 make main    # builds the logic and the drawn core, then converts 0, 2, 4, 8 and 16 fC at tt
@@ -103,16 +113,19 @@ make test    # the tests that CI runs
 `make` builds the control netlist (build/ctrl) from rtl/achrun_ctrl.sv, the core's GDS
 (build/gds) from the scripts in layout/, and the reduced extraction that the benches simulate
 (build/reduced). One bench at one corner runs with `signoff sim signoff/achrun.toml BENCH
---corner tt`; CI runs .ci/run. Longer runs are make targets whose results are recorded in
-doc/record: `make -j8 crossings`, `make pedestal-200` and `make overrange`.
+--corner tt`; the error model is the bench `model`, and the logic's are `logic_bench`,
+`logic_reset` and `logic_flow`. CI runs .ci/run. Longer runs are make targets whose results are
+recorded in doc/record: `make -j8 crossings`, `make pedestal-200`, `make overrange`,
+`make -j4 recovery`, and `make -j6 plots`, which writes the datasheet's plots.
 
 | folder | contents |
 |---|---|
 | cells/ | SPICE leaf blocks and the channel |
 | layout/ | Magic scripts of the core, the EXTBlock and extraction steps, the layout plot |
-| rtl/, flow/ | conversion control, its synthesis and its netlist writers |
-| bench/ | ngspice decks and the strip model |
+| rtl/, flow/ | conversion control, its synthesis and netlist writers, and the OpenROAD flow script |
+| bench/ | ngspice decks, the strip model, and the logic's testbench and reset test (bench/logic) |
+| model/ | the error model, its measurements, its bench and decks, and the datasheet plots |
 | signoff/ | configurations of the channel and the drawn core, the locked limits and the open items |
 | corners/ | configurations of the recorded runs outside CI |
-| tests/ | tests of the strip model, the netlist writer and the extraction step, the planted faults |
-| doc/ | design note, design review, corners, failures, records |
+| tests/ | tests of the strip model, the netlist writer, the extraction step and the measurements, the planted faults |
+| doc/ | datasheet, design note, design review, corners, failures, records |

@@ -1,4 +1,4 @@
-# Datasheet runs: written by make plots on commit af37a86
+# Datasheet runs: written by make plots on commit 32cce91
 
 model at tt
 
@@ -50,4 +50,10 @@ transfer at tt
 | Code span for 16 fC above the 0 fC code | at least 150, at most 210 | 183 | codes | tt | 183 | 183 | met on the schematic |
 | Overflow flag after converting 16 fC | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 transfer tt: base_csa=0.43757..0.45561, base_ref=0.43403..0.43408, csa_baseline_0fc_mv=3.4947, level=5.9158e-08..1.2, code_0fc=24, csa_baseline_2fc_mv=3.4946, code_2fc=47, csa_baseline_4fc_mv=7.1312, code_4fc=70, csa_baseline_8fc_mv=12.111, code_8fc=115, csa_baseline_16fc_mv=21.586, code_16fc=207, pedestal_codes=24, span_16fc_codes=183, min_step_codes=23, overflow_16fc=0
+
+block_power at tt
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+block_power tt: p_bias_uw=12.734, p_ref_uw=2.3959, p_csa_uw=92.289, p_feedback_uw=0.070719, p_shaper_uw=49.302, p_sh_uw=6.2475e-07, p_rundown_uw=0.47941, p_comp_uw=3.5577, p_analog_uw=160.83
 
