@@ -304,3 +304,13 @@ Counter comment
    the RTL's comment said; it runs on from 37 to 38, which still gives two clocks. The comment
    was corrected and the logic is unchanged.
 
+Tail at ss, 1.32 V, 0 C
+   In the crossing runs one sample of 20 left -0.60 LSB at the hold instant 20 us after 16 fC
+   at ss, 1.32 V, 0 C (tail bench, extracted core). A scratch run of that sample showed the CSA
+   output still falling at about 1.9 mV/us 21 us after the charge, the shaper output 1.2 mV low,
+   pz flat and the reset's filt node still moving. We tried the reset's bias current (ib_fb, set
+   by xp6 in achrun_bias) at 0.75, 1.5, 2 and 3 times its 100 nA, 20 samples each at that
+   crossing: the worst sample read -0.64, -0.61, -0.68 and -1.05 LSB, and the worst 10 us tail
+   lay between 0.64 and 0.82 LSB in size. The pole-zero ratio was tuned at the nominal current, so xp6 stays as it is
+   and the case stays in signoff/pending.
+
