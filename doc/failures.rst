@@ -293,6 +293,12 @@ A run-down unit left out went unseen by the span
    The model now also gives its overflow flag for 16 fC, and the fault is caught by
    model_no_overflow at every corner.
 
+Co-simulation path lowercased
+   CI's clean clone in a folder with capitals in its name failed the model bench: ngspice
+   lowercases the d_cosim model's sim_args, so Icarus found no achrun_ctrl.vvp, the logic never
+   ran and the code reader found no done. The bench links the logic into its run folder under a
+   lowercase name, and now also fails on ngspice's unable-to-open and mismatched-count messages.
+
 Power-up run stopped in the strip's diode
    The front end's power-up run to 60 ms stopped on a too-small time step between 0.3 and 6 ms,
    in the strip's leakage diode or at the supply node, at one corner or another for every

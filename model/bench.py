@@ -59,8 +59,19 @@ def run_deck(env, name, params=None):
         if count != 1:
             fail(f"{name}.spice has no parameter {key}")
     if "@CTRL@" in (DECKS / f"{name}.spice").read_text():
-        cosim = (ROOT / "bench" / "ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
-        ctrl.write_text(cosim)
+        # ngspice lowercases the co-simulation's path, so the logic is linked into the run
+        # folder under a lowercase name.
+        built = ROOT / "build" / "ctrl" / "achrun_ctrl.vvp"
+        if not built.is_file():
+            fail(f"{built} is missing: run make ctrl")
+        logic = env["dir"] / "achrun_ctrl.vvp"
+        if not logic.exists():
+            logic.symlink_to(built)
+        cosim = (ROOT / "bench" / "ctrl_cosim.spice").read_text()
+        linked = cosim.replace("$ROOT/build/ctrl/achrun_ctrl.vvp", "./achrun_ctrl.vvp")
+        if linked == cosim:
+            fail("bench/ctrl_cosim.spice no longer names $ROOT/build/ctrl/achrun_ctrl.vvp")
+        ctrl.write_text(linked)
     deck = env["dir"] / f"{name}.spice"
     deck.write_text(text)
 
@@ -69,7 +80,7 @@ def run_deck(env, name, params=None):
     log = env["dir"] / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in result.stdout.splitlines() + result.stderr.splitlines()
-              if re.search(r"\berror\b|aborted|too small|failed", line, re.IGNORECASE)]
+              if re.search(r"\berror\b|aborted|too small|failed|unable to open|mismatched", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         fail(f"{name}.spice: exit {result.returncode}, {errors[:3]}; see {log}")
 
