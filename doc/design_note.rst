@@ -237,7 +237,7 @@ channel. d_cosim cannot restart, so each of these decks runs one transient, and 
 converts its five charges 10 us apart in rising order; that is shorter than the minimum event
 spacing, and the tail of the 8 fC event adds at most about half a step to the 16 fC code. The
 power deck runs the logic as kit transistors over one 16 fC cycle. On the extracted core the
-transfer deck took about 5 minutes at one corner in CI's run of commit 31cc1dd, and about 20
+transfer deck took about 4.5 minutes at one corner in CI's run of commit c8b3ffb, and about 20
 minutes on the machine of the earlier records; CI's total stays within its budget (README).
 
 Noise

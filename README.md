@@ -31,18 +31,18 @@ runs, and doc/failures.rst the design failures met so far.
 ## Results
 
 The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
-of commit 31cc1dd (build/signoff/achrun_core and build/signoff/achrun), with a column added here
-for the netlist. Later commits change only the documents, the records and the deck of the
-recovery run, which CI does not run. The drawn CSA, feedback and shaper are simulated from their
-reduced extraction in every bench that holds them; the other blocks are schematics with estimated
-wire loads. Model rows are figures of the Python error model, whose block runs use the extracted
-core. signoff's status column reads "on the schematic" for every analog row of the channel's
-configuration, while the same run's notes list only the undrawn blocks as simulated from SPICE.
-The one row missed, the tail 10 us after a full-scale event over mismatch, is out of reach after
-three recorded attempts and is listed in signoff/pending, so the channel's run ends SIGNOFF OPEN.
-The drawn core's own run (drc, lvs, its peaking row and its planted layout fault) ends SIGNOFF
-PASS. All four planted faults were caught. doc/datasheet.rst gives the same figures with the
-model's parameters, power by block, recovery and plots.
+of commit c8b3ffb (build/signoff/achrun_core and build/signoff/achrun), with a column added here
+for the netlist. The commit after it changes only documents, which name that run. An earlier
+clean-clone run of commit 31cc1dd gave the same two tables. The drawn CSA, feedback and shaper
+are simulated from their reduced extraction in every bench that holds them; the other blocks are
+schematics with estimated wire loads. Model rows are figures of the Python error model, whose
+block runs use the extracted core. signoff's status column reads "on the schematic" for every
+analog row of the channel's configuration, while the same run's notes list only the undrawn
+blocks as simulated from SPICE. The one row missed, the tail 10 us after a full-scale event over
+mismatch, is out of reach after three recorded attempts and is listed in signoff/pending, so the
+channel's run ends SIGNOFF OPEN. The drawn core's own run (drc, lvs, its peaking row and its
+planted layout fault) ends SIGNOFF PASS. All four planted faults were caught. doc/datasheet.rst
+gives the same figures with the model's parameters, power by block, recovery and plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -94,8 +94,8 @@ Areas (CELL.area_um2 of the drawn core's run, and the logic_flow bench of the ch
 | achrun_shaper | 45549 um^2 | 193 x 236 um |
 | achrun_ctrl, placed and routed | 10601 um^2 die, 4349 um^2 core, 1834 um^2 of cells | |
 
-On 8 cores that CI run took 10.1 minutes of wall time and 45.9 minutes of CPU (2734 s user,
-19 s system).
+On 8 cores that CI run took 9.4 minutes of wall time and 46.4 minutes of CPU (2774 s user,
+13 s system).
 
 ## Use
 
