@@ -196,7 +196,8 @@ Two cases failed at the crossings:
   corners, for the reasons in the design note; the row is listed in signoff/pending.
 - At ss, 1.32 V, 0 C one sample of 20 leaves -0.60 LSB 20 us after a 16 fC event, against 0.5 LSB;
   at the locked slow corners every sample holds. It is listed in signoff/pending with its
-  figure. Changing the reset's bias current made it worse both ways (doc/failures.rst).
+  figure. Three attempts at that crossing, on the reset's and the shaper's bias currents and on
+  the replica pair's area, came no closer than -0.58 LSB (doc/failures.rst).
 
 One case was found and mended in an earlier crossing run of the same benches: vref_sh moved by
 0.1002 mV at ff_slowrc_70c_1v08, against 0.1 mV, through the shaper's vref track beside fb and

@@ -314,9 +314,11 @@ Tail at ss, 1.32 V, 0 C
    In the crossing runs one sample of 20 left -0.60 LSB at the hold instant 20 us after 16 fC
    at ss, 1.32 V, 0 C (tail bench, extracted core). A scratch run of that sample showed the CSA
    output still falling at about 1.9 mV/us 21 us after the charge, the shaper output 1.2 mV low,
-   pz flat and the reset's filt node still moving. We tried the reset's bias current (ib_fb, set
-   by xp6 in achrun_bias) at 0.75, 1.5, 2 and 3 times its 100 nA, 20 samples each at that
-   crossing: the worst sample read -0.64, -0.61, -0.68 and -1.05 LSB, and the worst 10 us tail
-   lay between 0.64 and 0.82 LSB in size. The pole-zero ratio was tuned at the nominal current, so xp6 stays as it is
-   and the case stays in signoff/pending.
-
+   pz flat and the reset's filt node still moving. Three attempts were run at that crossing, 20
+   samples each. First, the reset's bias current (ib_fb, set by xp6 in achrun_bias) at 0.75,
+   1.5, 2 and 3 times its 100 nA: the worst sample read -0.64, -0.61, -0.68 and -1.05 LSB.
+   Second, the shaper's bias (xp4) at 0.75 and 1.25 times: -0.58 and -0.61 LSB. Third, the
+   replica pair xmr1 and xmr2 at four times the area and the same W/L, on the schematic core
+   because the feedback would need redrawing: -0.95 LSB, the same as the schematic core as it
+   is, which misses by more than the extracted core because C1 was tuned on the extraction. None
+   came within 0.5 LSB, so nothing was kept and the case stays in signoff/pending.
