@@ -62,19 +62,24 @@ def code_noise(blocks):
     return blocks.enc * ELECTRON * blocks.gain / step
 
 
-def inl(charges, counts):
-    """Worst deviation, in LSB, from the straight line through the end points.
-
-    Returns the signed deviation of largest size and the charge where it lies.
-    """
+def endpoint_deviation(charges, counts):
+    """Deviation, in LSB, of each count from the straight line through the end points."""
     charges = np.asarray(charges, dtype=float)
     counts = np.asarray(counts, dtype=float)
     if charges.size < 3 or np.any(np.diff(charges) <= 0):
         raise MeasureError("INL needs three or more rising charges")
     line = counts[0] + (counts[-1] - counts[0]) * (charges - charges[0]) / (charges[-1] - charges[0])
-    deviation = counts - line
+    return counts - line
+
+
+def inl(charges, counts):
+    """Worst deviation, in LSB, from the straight line through the end points.
+
+    Returns the signed deviation of largest size and the charge where it lies.
+    """
+    deviation = endpoint_deviation(charges, counts)
     worst = int(np.argmax(np.abs(deviation)))
-    return float(deviation[worst]), float(charges[worst])
+    return float(deviation[worst]), float(np.asarray(charges, dtype=float)[worst])
 
 
 def fit_held(charges, values):

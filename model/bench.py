@@ -15,7 +15,6 @@ ROOT = Path.cwd()
 DECKS = Path(__file__).resolve().parent / "decks"
 CHARGES_FC = [0, 4, 8, 12, 16]
 CHARGE_TIME = 0.61e-6
-HOLD_TIME = 1.60e-6
 HELD_READ = 1.62e-6
 RUNDOWN_START = 1.65e-6
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -43,8 +42,9 @@ def environment():
 
 def run_deck(env, name, params=None):
     """Write a deck from model/decks into the run folder, run it, and return its printed figures."""
-    text = (DECKS / f"{name}.spice").read_text()
+    template = (DECKS / f"{name}.spice").read_text()
     ctrl = env["dir"] / "ctrl_cosim.spice"
+    text = template
     for token, value in {
         "@HEADER@": env["header"],
         "@NETLIST@": env["netlist"],
@@ -58,7 +58,7 @@ def run_deck(env, name, params=None):
         text, count = re.subn(rf"(\.param .*?\b{key}=)\S+", rf"\g<1>{value}", text)
         if count != 1:
             fail(f"{name}.spice has no parameter {key}")
-    if "@CTRL@" in (DECKS / f"{name}.spice").read_text():
+    if "@CTRL@" in template:
         # ngspice lowercases the co-simulation's path, so the logic is linked into the run
         # folder under a lowercase name.
         built = ROOT / "build" / "ctrl" / "achrun_ctrl.vvp"
@@ -106,7 +106,7 @@ def need(figures, name, deck):
 def front_end(env):
     figures = run_deck(env, "held")
     pulse = measure.read_wrdata(env["dir"] / "pulse.data", ["v(hold)"])
-    tpeak, height = measure.peaking_time(pulse["time"], pulse["v(hold)"], CHARGE_TIME)
+    tpeak, _ = measure.peaking_time(pulse["time"], pulse["v(hold)"], CHARGE_TIME)
     held = [need(figures, f"hold_start_{charge}fc_v", "held") for charge in CHARGES_FC]
     return tpeak, held
 
@@ -148,7 +148,7 @@ def noise(env):
     pulse = measure.read_wrdata(env["dir"] / "gain.data", ["v(hold)"])
     _, height = measure.peaking_time(pulse["time"], pulse["v(hold)"], CHARGE_TIME)
     electrons = 4e-15 / measure.ELECTRON
-    return measure.enc_electrons(rms, height / electrons), rms
+    return measure.enc_electrons(rms, height / electrons)
 
 
 def channel(env):
@@ -172,7 +172,7 @@ def main():
     pedestal, gain, curvature, fit_residual = model.fit_held(charges, held_values)
     threshold, offset = comparator(env)
     run = rundown(env, held_values[-1] + 0.03, threshold + offset)
-    enc, noise_rms = noise(env)
+    enc = noise(env)
 
     blocks = model.Blocks(
         pedestal=pedestal, gain=gain, curvature=curvature,

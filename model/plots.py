@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import achrun_model as model  # noqa: E402
 import measure  # noqa: E402
 
 CORNERS = ["tt", "ss_0c", "ss_70c", "ff_70c"]
@@ -84,9 +85,7 @@ def main():
     figure, axes = small_figure()
     for corner in CORNERS:
         _, table = model_run(args.runs, corner)
-        charge, count = table[:, 0], table[:, 1]
-        line = count[0] + (count[-1] - count[0]) * (charge - charge[0]) / (charge[-1] - charge[0])
-        axes.plot(charge, count - line, label=corner)
+        axes.plot(table[:, 0], model.endpoint_deviation(table[:, 0], table[:, 1]), label=corner)
     axes.set_xlabel("charge (fC)")
     axes.set_ylabel("INL (LSB)")
     axes.set_title("Model INL, end-point line")
