@@ -23,12 +23,13 @@ rvth vths vth 1k
 cvthp vth 0 2p
 
 * 40 MHz clock, reset held low from the start, and the trigger with the charge, repeated every
-* tperiod (by default not within a run)
+* tperiod (by default not within a run); a deck may add one lone trigger at tlead ahead of them
 vclk clks 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 0.5u 0 {0.5u+100p} {vdd})
 rrst rsts rst_n 50
-vtrig trigs 0 pulse(0 {vdd} {tq} 100p 100p 100n {tperiod})
+vtrig trigs trigl pulse(0 {vdd} {tq} 100p 100p 100n {tperiod})
+vlead trigl 0 pulse(0 {vdd} {tlead} 100p 100p 100n 1)
 rtrig trigs trig 50
 
 xchan vdda vssa vddd vssd in iref vth clk rst_n trig
@@ -49,7 +50,7 @@ cdone done 0 20f
 * carry tq into the control section
 vtq ptq 0 dc {tq}
 
-.param tperiod=1
+.param tperiod=1 tlead=1
 
 * The reset's sub-nA current would take milliseconds to settle the CSA, so the run rests on
 * the operating point; these guide it to the right one.

@@ -18,12 +18,14 @@ achrun convert8: whole channel converting 8 fC, one mismatch sample a run
 
 .param vdd=1.2 qin=8f tq=0.61u
 
-* A looser relative tolerance halves the run's CPU time; at tt it gave the same five codes as
-* the project's 1e-4.
+* A looser relative tolerance halves the run's CPU time, and xtrtol gives the step control its
+* usual truncation-error factor of 7, which ngspice drops to 1 wherever an XSPICE device sits in
+* the circuit.
 .option reltol=1e-3
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done) v(vdda) v(ptq) v(xchan.csa_out) v(xchan.vref_csa)
+set xtrtol=7
 tran 1n 5.4u 0 5n
 let tq = v(ptq)[0]
 let half = v(vdda)[0] / 2

@@ -25,12 +25,14 @@ iq8a sig 0 pwl(0 0 {tq+2*spacing} 0 {tq+2*spacing+1n} {8f/20n} {tq+2*spacing+21n
 iq8b sig 0 pwl(0 0 {tq+2*spacing+10u} 0 {tq+2*spacing+10u+1n} {8f/20n} {tq+2*spacing+10u+21n} {8f/20n} {tq+2*spacing+10u+22n} 0)
 vspacing pspacing 0 dc {spacing}
 
-* A looser relative tolerance halves the run's CPU time; at tt the transfer deck gave the same
-* codes with it as with the project's 1e-4.
+* A looser relative tolerance halves the run's CPU time, and xtrtol gives the step control its
+* usual truncation-error factor of 7, which ngspice drops to 1 wherever an XSPICE device sits in
+* the circuit.
 .option reltol=1e-3
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done) v(vdda) v(ptq) v(pspacing) v(xchan.sh_out) v(xchan.csa_out) v(xchan.vref_csa)
+set xtrtol=7
 tran 1n 61u 0 5n
 let tq = v(ptq)[0]
 let gap = v(pspacing)[0]

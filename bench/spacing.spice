@@ -22,12 +22,14 @@ achrun spacing: a 16 fC event, then an event of no charge 10 us later, whole cha
 * instant samples the first event's tail.
 vspacing pspacing 0 dc {spacing}
 
-* A looser relative tolerance halves the run's CPU time; at tt the transfer deck gave the same
-* five codes with it as with the project's 1e-4.
+* A looser relative tolerance halves the run's CPU time, and xtrtol gives the step control its
+* usual truncation-error factor of 7, which ngspice drops to 1 wherever an XSPICE device sits in
+* the circuit.
 .option reltol=1e-3
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) v(vdda) v(ptq) v(pspacing) v(xchan.sh_out)
+set xtrtol=7
 tran 1n 13.8u 0 5n
 let tq = v(ptq)[0]
 let gap = v(pspacing)[0]

@@ -16,32 +16,39 @@ achrun transfer: whole channel converting 0, 2, 4, 8 and 16 fC, one run each
 .include strip.spice
 .include channel.spice
 
-.param vdd=1.2 qin=0 tq=1.01u tperiod=10u
+.param vdd=1.2 qin=0 tlead=1.01u tq=4.01u tperiod=10u
 
-* Five events in one run, one every tperiod from tq with its trigger: 0 fC (channel.spice's
-* charge), then 2, 4, 8 and 16 fC. The co-simulated logic cannot restart, so every charge shares
-* one transient, and tperiod is the channel's minimum event spacing.
-iq2 sig 0 pwl(0 0 {tq+tperiod} 0 {tq+tperiod+1n} {2f/20n} {tq+tperiod+21n} {2f/20n} {tq+tperiod+22n} 0)
-iq4 sig 0 pwl(0 0 {tq+2*tperiod} 0 {tq+2*tperiod+1n} {4f/20n} {tq+2*tperiod+21n} {4f/20n} {tq+2*tperiod+22n} 0)
-iq8 sig 0 pwl(0 0 {tq+3*tperiod} 0 {tq+3*tperiod+1n} {8f/20n} {tq+3*tperiod+21n} {8f/20n} {tq+3*tperiod+22n} 0)
-iq16 sig 0 pwl(0 0 {tq+4*tperiod} 0 {tq+4*tperiod+1n} {16f/20n} {tq+4*tperiod+21n} {16f/20n} {tq+4*tperiod+22n} 0)
+* Five events in one run, because the co-simulated logic cannot restart: 0 fC on a lone trigger
+* at tlead, then 2, 4, 8 and 16 fC every tperiod from tq, each with its trigger. The 0 fC event
+* leaves no tail, so the 2 fC event follows it as soon as its code is out; the others wait 10 us
+* for the shaper's tail of the one before.
+iq2 sig 0 pwl(0 0 {tq} 0 {tq+1n} {2f/20n} {tq+21n} {2f/20n} {tq+22n} 0)
+iq4 sig 0 pwl(0 0 {tq+tperiod} 0 {tq+tperiod+1n} {4f/20n} {tq+tperiod+21n} {4f/20n} {tq+tperiod+22n} 0)
+iq8 sig 0 pwl(0 0 {tq+2*tperiod} 0 {tq+2*tperiod+1n} {8f/20n} {tq+2*tperiod+21n} {8f/20n} {tq+2*tperiod+22n} 0)
+iq16 sig 0 pwl(0 0 {tq+3*tperiod} 0 {tq+3*tperiod+1n} {16f/20n} {tq+3*tperiod+21n} {16f/20n} {tq+3*tperiod+22n} 0)
 vperiod pperiod 0 dc {tperiod}
+vlead_time plead 0 dc {tlead}
 
-* A looser relative tolerance halves the run's CPU time; at tt it gave the same five codes as
-* the project's 1e-4.
+* A looser relative tolerance halves the run's CPU time, and xtrtol gives the step control its
+* usual truncation-error factor of 7, which ngspice drops to 1 wherever an XSPICE device sits in
+* the circuit. At tt the five codes came out as with a factor of 1.
 .option reltol=1e-3
 
 .control
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done) v(vdda) v(ptq) v(pperiod) v(xchan.csa_out) v(xchan.vref_csa)
-tran 1n 50.2u 0 5n
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done) v(vdda) v(ptq) v(pperiod) v(plead) v(xchan.csa_out) v(xchan.vref_csa)
+set xtrtol=7
+tran 1n 41.7u 0 5n
 let tq = v(ptq)[0]
 let period = v(pperiod)[0]
+let lead = v(plead)[0]
 let half = v(vdda)[0] / 2
 
-* Each code is read 9 us after its trigger, when even an overflow has finished and before the
-* next trigger clears it. A CSA baseline more than 20 mV from vref_csa at the first trigger shows
-* a false operating point and voids the run; at later triggers the CSA still carries the slow
-* reset tail of the event before, which the shaper's pole-zero network takes out.
+* Each code is read once its conversion must have finished and before the next trigger clears
+* it: 2.5 us after the 0 fC trigger (a pedestal of 40 codes is done about 2.1 us after it), 9 us
+* after the others, and 7.6 us after the last, when even an overflow has finished. A CSA baseline
+* more than 20 mV from vref_csa at the first trigger shows a false operating point and voids the
+* run; at later triggers the CSA still carries the slow reset tail of the event before, which the
+* shaper's pole-zero network takes out.
 let charges = vector(5)
 let charges[1] = 2
 let charges[2] = 4
@@ -49,9 +56,18 @@ let charges[3] = 8
 let charges[4] = 16
 let codes = vector(5)
 let overflows = vector(5)
+let starts = vector(5)
+let reads = vector(5)
+let starts[0] = lead
+let reads[0] = lead + 2.5u
+foreach event 1 2 3 4
+  let starts[$event] = tq + ($event - 1) * period
+  let reads[$event] = starts[$event] + 9u
+end
+let reads[4] = starts[4] + 7.6u
 foreach event 0 1 2 3 4
-  let start = tq + $event * period
-  let tread = start + 9u
+  let start = starts[$event]
+  let tread = reads[$event]
   let q = charges[$event]
   meas tran base_csa find v(xchan.csa_out) at={start-10n}
   meas tran base_ref find v(xchan.vref_csa) at={start-10n}
@@ -73,7 +89,7 @@ foreach event 0 1 2 3 4
   let overflow = level gt half
   meas tran level find v(done) at=tread
   if level lt half
-    echo "Error: the conversion of $&q fC had not finished 9 us after its trigger"
+    echo "Error: the conversion of $&q fC had not finished when its code was read"
   end
   let codes[$event] = code
   let overflows[$event] = overflow
