@@ -1,4 +1,4 @@
-achrun enc: noise of the front end at the hold node, over its charge gain, 10 pF strip with 0.2 nA
+achrun enc: noise of the front end at the hold node, over its charge gain, strip of {cdet} with 0.2 nA
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -14,10 +14,10 @@ achrun enc: noise of the front end at the hold node, over its charge gain, 10 pF
 .include strip.spice
 .include frontend.spice
 
-.param vdd=1.2 qin=4f tq=2u
+.param vdd=1.2 qin=4f tq=2u cdet=10p
 
 vdd vdd 0 {vdd}
-xstrip in sig 0 strip
+xstrip in sig 0 strip cdet={cdet}
 iq sig 0 dc 0 ac 1 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
 
 * tracking, sink off

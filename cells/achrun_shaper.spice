@@ -64,17 +64,17 @@ xml1 d1 d1 vss vss sg13_lv_nmos w=1.5u l=6u ng=1 m=2              ; mirror load,
 xml2 d2 d1 vss vss sg13_lv_nmos w=1.5u l=6u ng=1 m=2               ; matched to xml1
 
 * main amplifier, second stage and compensation
-xm6 out d2 vss vss sg13_lv_nmos w=4.3u l=2u ng=1 m=1              ; 20 uA common source, W/L 4.3 times the load's at 4.3 times its current, so d2 rests near the load's Vgs at every corner
+xm6 out d2 vss vss sg13_lv_nmos w=4.3u l=2u ng=1 m=1              ; 20 uA common source, five times a load's current on 4.3 times its W/L, so d2 rests just above the load's Vgs at every corner
 xm7 out vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=8 m=1              ; 20 uA load
 xcc out cz cap_cmim w=18.3u l=18.3u                               ; Cc 0.5 pF
 xrz cz d2 vss rppd w=0.5e-6 l=70e-6 b=0                          ; nulling resistor, 21 kohm, a left-half-plane zero near the crossover against the hold load
 
 * reference buffer, unity gain: R1 and R3 return here, never to the 50 kohm vref itself
-xbt bts vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1               ; tail 1 uA
+xbt bts vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1               ; tail 2 uA
 xba bd1 refb bts bts sg13_lv_pmos w=5u l=1u ng=1 m=2               ; 10 um2 a side, two halves laid ABBA
 xbb bd2 vref bts bts sg13_lv_pmos w=5u l=1u ng=1 m=2               ; matched to xba
-xbl1 bd1 bd1 vss vss sg13_lv_nmos w=1u l=2u ng=1 m=2               ; mirror load, two halves laid ABBA
-xbl2 bd2 bd1 vss vss sg13_lv_nmos w=1u l=2u ng=1 m=2               ; matched to xbl1
+xbl1 bd1 bd1 vss vss sg13_lv_nmos w=1u l=4u ng=1 m=2               ; mirror load, long for a low gm, two halves laid ABBA
+xbl2 bd2 bd1 vss vss sg13_lv_nmos w=1u l=4u ng=1 m=2               ; matched to xbl1
 xb6 refb bd2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1            ; 4 uA output device, sinks the R3 signal current
 xb7 refb vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=1              ; 4 uA
 xbc refb bcz cap_cmim w=18.3u l=18.3u                             ; Cc 0.5 pF

@@ -170,8 +170,10 @@ drc off
 
 # Floorplan (um)
 set band 66.0
-set input_top 73.4
-set cap_tops {11.5 23.3 35.1}
+set input_top 75.9
+set input_w 5.0
+set cap_tops {-23.9 -12.1 -0.3 11.5 23.3 35.1}
+set pcap_top -36.5
 set left_edge 0.4
 set right_edge 171.6
 
@@ -181,6 +183,7 @@ set u0 66.65
 set u1 67.1
 set u2 67.55
 set u3 68.0
+set u4 68.45
 set t1 [expr {$band - 0.19}]
 set t2 [expr {$band - 0.77}]
 set t3 [expr {$band - 1.01}]
@@ -189,12 +192,14 @@ set vpr_level 59.4
 set band_rail [expr {$band - 4.74}]
 set vbn_x 2.2
 set vbc_x 102.8
+set vbp_x 158.455
+set vbpf_x 160.2
 
 # Input device, one row of 128 fingers with vdd on the even columns and fold on the odd ones
 set x1 62.0
-mos xm1 sg13_lv_pmos $x1 $input_top 2.5 0.5 128 viadrn 0
-set fold_level [expr {$input_top - 1.25}]
-for {set k 0} {$k <= 128} {incr k 2} { to_rail xm1 $k [expr {$input_top - 3.24}] }
+mos xm1 sg13_lv_pmos $x1 $input_top $input_w 0.5 128 viadrn 0
+set fold_level [expr {$input_top - $input_w / 2.0}]
+for {set k 0} {$k <= 128} {incr k 2} { to_rail xm1 $k [expr {$input_top - $input_w - 0.74}] }
 for {set k 1} {$k < 128} {incr k 2} { via2_at xm1 $k $fold_level }
 rect m3 [expr {[column xm1 1] - 0.15}] [expr {$fold_level - 0.25}] \
     [expr {[column xm1 127] + 0.15}] [expr {$fold_level + 0.25}]
@@ -202,7 +207,7 @@ rect m3 [expr {[column xm1 1] - 0.15}] [expr {$fold_level - 0.25}] \
 # Guard rings, the n+ well tie (vdd) inside and the p+ substrate ring (vss) outside
 set left [expr {[column xm1 0] - 0.15}]
 set right [expr {[column xm1 128] + 0.15}]
-set bottom [expr {$input_top - 2.5}]
+set bottom [expr {$input_top - $input_w}]
 set n_in 0.5
 set n_out 0.98
 set p_in 1.78
@@ -275,32 +280,35 @@ cascode_with_replica sg13_lv_nmos dc1 xm3 xmb5 dc2 67.58 4 1 $t3 $t1 $vfr_level
 # Band substrate rail
 tap p 1.0 [expr {$band_rail - 0.24}] 80.0 [expr {$band_rail + 0.24}]
 
-# PMOS load mirror: columns B A B C B A B between vdd sources, dummies at the ends
-# (A xmb3 vbp, B xm5 ld, C xmb4 vbc, two 1 um fingers per drain column)
+# PMOS load mirror: the diode xmb3 on vbp, then xm5 and xmb4 on the filtered vbpf in
+# columns B B C B B, two 1 um fingers per drain column, dummies at the ends
 mos dp1 sg13_lv_pmos 82.94 $band 1 2 1 viasrc 0 viadrn 0
-mos mirror sg13_lv_pmos 101.69 $band 1 2 14 viadrn 0
-mos dp2 sg13_lv_pmos 120.44 $band 1 2 1 viasrc 0 viadrn 0
+mos diode sg13_lv_pmos 89.79 $band 1 2 4 viadrn 0
+mos mirror sg13_lv_pmos 107.35 $band 1 2 10 viadrn 0
+mos dp2 sg13_lv_pmos 121.44 $band 1 2 1 viasrc 0 viadrn 0
 foreach dummy {dp1 dp2} {
     foreach k {0 1} { to_rail $dummy $k $band_rail }
     tie $dummy 0
 }
-for {set k 0} {$k <= 14} {incr k 2} { to_rail mirror $k $band_rail }
-foreach k {1 5 9 13} { via2_at mirror $k $t2 }
-foreach k {3 11} { tie mirror $k }
-strap mirror 7 $u1
+for {set k 0} {$k <= 4} {incr k 2} { to_rail diode $k $band_rail }
+foreach k {1 3} { tie diode $k }
+for {set k 0} {$k <= 10} {incr k 2} { to_rail mirror $k $band_rail }
+foreach k {1 3 7 9} { via2_at mirror $k $t2 }
+strap mirror 5 $u1
 
 # PMOS cascode and its gate replica
-cascode_with_replica sg13_lv_pmos dq1 xm4 xmb7 dq2 123.62 1 1 $t2 $t1 $vpr_level
+cascode_with_replica sg13_lv_pmos dq1 xm4 xmb7 dq2 124.62 1 1 $t2 $t1 $vpr_level
 
 # Well and its tie
-tap n 81.2 [expr {$band_rail - 0.24}] 136.0 [expr {$band_rail + 0.24}]
-rect nwell 80.6 [expr {$band_rail - 0.66}] 136.5 [expr {$band + 0.8}]
+tap n 81.2 [expr {$band_rail - 0.24}] 137.0 [expr {$band_rail + 0.24}]
+rect nwell 80.6 [expr {$band_rail - 0.66}] 137.5 [expr {$band + 0.8}]
 
 # Gate taps
 set xmb6_tap 64.2
 set ib_tap 31.44
 set vbc_tap [expr {[column xm3 1] + 0.69}]
-set vbp_tap [expr {[column mirror 0] + 1.19}]
+set vbp_tap [expr {[column diode 0] + 1.19}]
+set vbpf_tap [expr {[column mirror 0] + 1.19}]
 set vbpc_tap [expr {[column xm4 1] + 0.69}]
 gate_tap xm2a [expr {[column xm2a 3] + 1.19}] $u0
 gate_tap xm2b [expr {[column xm2b 3] + 1.19}] $u0
@@ -308,7 +316,16 @@ gate_tap xmb2 60.5 $u0
 gate_tap xmb6 $xmb6_tap $u0
 gate_tap xmb1 $ib_tap $u1
 gate_tap xm3 $vbc_tap $u1
-gate_tap mirror $vbp_tap $u2
+gate_tap diode $vbp_tap $u2
+
+# The vbpf tap leaves Metal1 at the u2 level and rises in Metal2, because its Metal1 would come
+# too close to the input device's ring
+rect m1 [expr {$vbpf_tap - 0.15}] [expr {[lindex $dev(mirror) 1] + 0.2}] [expr {$vbpf_tap + 0.15}] [expr {$u2 + 0.15}]
+pad m2 $vbpf_tap $u2 0.4 0.4
+cut via1 $vbpf_tap $u2
+rect m2 [expr {$vbpf_tap - 0.1}] $u2 [expr {$vbpf_tap + 0.1}] [expr {$u4 + 0.15}]
+pad m2 $vbpf_tap $u4 0.4 0.4
+cut via2 $vbpf_tap $u4
 gate_tap xm4 $vbpc_tap $u3
 
 # Band tracks
@@ -317,8 +334,9 @@ track m3 $t2 [expr {[column mirror 1] - 0.15}] [expr {[column xm4 4] + 0.15}]
 track m3 $t3 [expr {[column xm2a 1] - 0.15}] [expr {[column xm3 4] + 0.15}]
 track m3 $u0 [expr {$vbn_x - 0.15}] [expr {$xmb6_tap + 0.25}]
 track m3 $u1 $left_edge [expr {$ib_tap + 0.2}]
-track m3 $u1 [expr {$vbc_tap - 0.2}] [expr {$vbc_x + 0.15}]
-track m3 $u2 [expr {[column xmb2 1] - 0.15}] [expr {$vbp_tap + 0.25}]
+track m3 $u1 [expr {$vbc_tap - 0.2}] [expr {[column mirror 5] + 0.15}]
+track m3 $u2 [expr {[column xmb2 1] - 0.15}] [expr {$vbp_x + 0.15}]
+track m3 $u4 [expr {$vbpf_tap - 0.25}] [expr {$vbpf_x + 0.15}]
 track m3 $u3 [expr {[column xmb6 1] - 0.15}] [expr {$vbpc_tap + 0.2}]
 
 # Fold from the input device down to the band
@@ -363,7 +381,7 @@ cut via2 $rp_x $rp_vpr
 set x_cap 86.0
 set row 0
 foreach top $cap_tops {
-    set name [lindex {xcb1a xcb1b xcb2} $row]
+    set name [lindex {xcb1a xcb1b xcb1c xcb1d xcb2a xcb2b} $row]
     mos $name sg13_lv_nmos $x_cap $top 10 10 16 viasrc 0 viadrn 0
     set rail [expr {$top - 10.74}]
     tap p 1.6 [expr {$rail - 0.24}] 170.4 [expr {$rail + 0.24}]
@@ -373,21 +391,45 @@ foreach top $cap_tops {
 }
 set resistor_tap 36.2
 tap p 1.6 [expr {$resistor_tap - 0.24}] 170.4 [expr {$resistor_tap + 0.24}]
-foreach top [lrange $cap_tops 0 1] {
+foreach top [lrange $cap_tops 0 3] {
     set bus [expr {$top + 0.22}]
     rect m1 [expr {$vbn_x - 0.15}] [expr {$top + 0.14}] [expr {$x_cap - 80.0}] [expr {$top + 0.3}]
     stack_to_m4 $vbn_x $bus
 }
 
-# vbc: band track down to xcb2
-set bus [expr {[lindex $cap_tops 2] + 0.22}]
+# vbc: band track down to both xcb2 rows
+set bus [expr {[lindex $cap_tops 4] + 0.22}]
 rect m4 [expr {$vbc_x - 0.15}] [expr {$bus - 0.15}] [expr {$vbc_x + 0.15}] [expr {$u1 + 0.15}]
 cut via3 $vbc_x $u1
-stack_to_m4 $vbc_x $bus
+foreach top [lrange $cap_tops 4 5] { stack_to_m4 $vbc_x [expr {$top + 0.22}] }
+
+# PMOS capacitor on vbpf, in its own well with the vdd tie below
+mos xcpf sg13_lv_pmos $x_cap $pcap_top 10 10 16 viasrc 0 viadrn 0
+set pcap_rail [expr {$pcap_top - 10.74}]
+tap n 1.6 [expr {$pcap_rail - 0.24}] 170.4 [expr {$pcap_rail + 0.24}]
+for {set k 0} {$k <= 16} {incr k} { to_rail xcpf $k $pcap_rail }
+rect nwell 0.9 [expr {$pcap_rail - 0.66}] 171.0 [expr {$pcap_top + 0.8}]
+rect m1 170.4 [expr {$pcap_rail - 0.18}] $right_edge [expr {$pcap_rail + 0.18}]
+cut via1 [expr {$right_edge - 0.25}] $pcap_rail
+
+# Load gate filter below the capacitors: vbp from its top end, vbpf from its bottom end
+set rpf [resistor xrpf 96.43 20 110.0 -60.0 270]
+lassign $rpf rpf_x rpf_low rpf_high
+rect m4 [expr {$vbp_x - 0.15}] [expr {$rpf_high - 0.15}] [expr {$vbp_x + 0.15}] [expr {$u2 + 0.15}]
+pad m3 $vbp_x $rpf_high 0.4 0.4
+cut via2 $vbp_x $rpf_high
+cut via3 $vbp_x $rpf_high
+cut via3 $vbp_x $u2
+track m3 $rpf_low [expr {$rpf_x - 0.15}] [expr {$vbpf_x + 0.15}]
+cut via2 $rpf_x $rpf_low
+rect m4 [expr {$vbpf_x - 0.15}] [expr {$rpf_low - 0.15}] [expr {$vbpf_x + 0.15}] [expr {$u4 + 0.15}]
+cut via3 $vbpf_x $rpf_low
+cut via3 $vbpf_x $u4
+stack_to_m4 $vbpf_x [expr {$pcap_top + 0.22}]
 
 # vss spine on the left edge
 set spine_top [expr {$fold_level + 0.25}]
-rect m2 $left_edge 0.4 [expr {$left_edge + 0.5}] $spine_top
+rect m2 $left_edge [expr {[lindex $cap_tops 0] - 10.94}] [expr {$left_edge + 0.5}] $spine_top
 foreach top $cap_tops {
     cut via1 [expr {$left_edge + 0.25}] [expr {$top - 10.74}]
 }
@@ -402,10 +444,10 @@ rect m2 [expr {$rf_x - 0.2}] [expr {$resistor_tap - 0.2}] [expr {$rf_x + 0.2}] $
 
 # vdd spine on the right edge
 set n_right [expr {$right + ($n_in + $n_out) / 2.0}]
-rect m2 [expr {$right_edge - 0.5}] [expr {$rp_vdd - 0.15}] $right_edge $spine_top
+rect m2 [expr {$right_edge - 0.5}] [expr {$pcap_rail - 0.2}] $right_edge $spine_top
 cut via1 $n_right $fold_level
 rect m2 [expr {$n_right - 0.2}] [expr {$fold_level - 0.15}] $right_edge [expr {$fold_level + 0.15}]
-rect m1 136.0 [expr {$band_rail - 0.18}] $right_edge [expr {$band_rail + 0.18}]
+rect m1 137.0 [expr {$band_rail - 0.18}] $right_edge [expr {$band_rail + 0.18}]
 cut via1 [expr {$right_edge - 0.25}] $band_rail
 rect m2 $rp_x [expr {$rp_vdd - 0.15}] $right_edge [expr {$rp_vdd + 0.15}]
 
@@ -419,6 +461,7 @@ net_label fold m3 $fold_x $t3
 net_label vbc m3 90.0 $u1
 net_label vbn m3 10.0 $u0
 net_label ld m3 110.0 $t2
+net_label vbpf m3 [expr {$vbpf_x - 1.0}] $u4
 
 select top cell
 drc on

@@ -222,7 +222,7 @@ foreach name {xml_d1 xml1a xml2a xml2b xml1b xml_d2} {
 }
 set x [mos xm6 sg13_lv_nmos [expr {$x + 1.0}] $y 4.3 2]
 foreach name {xbl_d1 xbl1a xbl2a xbl2b xbl1b xbl_d2} {
-    set x [mos $name sg13_lv_nmos [expr {$x + 1.0}] $y 1 2]
+    set x [mos $name sg13_lv_nmos [expr {$x + 1.0}] $y 1 4]
 }
 set x [mos xb6 sg13_lv_nmos [expr {$x + 1.0}] $y 2 0.5]
 set x [mos xmb2 sg13_lv_nmos [expr {$x + 1.0}] $y 2 2]
@@ -258,7 +258,7 @@ set x [mos xmb4 sg13_lv_pmos [expr {$x + 1.0}] $y 1 40]
 set x [mos xmb3 sg13_lv_pmos [expr {$x + 1.0}] $y 4 2]
 set x [mos xmt sg13_lv_pmos [expr {$x + 1.0}] $y 4 2 4]
 set x [mos xm7 sg13_lv_pmos [expr {$x + 1.0}] $y 5 2 8]
-set x [mos xbt sg13_lv_pmos [expr {$x + 1.0}] $y 2 2]
+set x [mos xbt sg13_lv_pmos [expr {$x + 1.0}] $y 4 2]
 set x [mos xb7 sg13_lv_pmos [expr {$x + 1.0}] $y 4 2 2]
 set x [mos xhp sg13_lv_pmos [expr {$x + 1.0}] $y 0.7 2]
 rectangle nwell 8.4 36.8 118.0 44.04
@@ -453,7 +453,7 @@ pin vss m1 2.4 $railD 2
 pin out m3 100.0 $track(C,out) 4
 pin fb m3 60.0 $track(T,fb) 5
 pin vref m3 60.0 $track(T,vref) 6
-pin ib m3 99.0 $track(C,ib) 7
+pin ib m3 [col xmb1 0] $track(C,ib) 7
 pin pz m3 110.0 $track(T,pz) 8
 net_label vh m3 40.0 $track(T,vh)
 net_label ts m1 110.0 $railA
