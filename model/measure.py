@@ -12,6 +12,15 @@ class MeasureError(ValueError):
     pass
 
 
+def finite(name, *arrays):
+    """The arrays as floats; a value that is NaN or infinite is an error."""
+    converted = [np.asarray(array, dtype=float) for array in arrays]
+    for array in converted:
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{name}: a value that is not a finite number")
+    return converted
+
+
 # Waveform files
 
 def read_wrdata(path, names):
@@ -84,8 +93,9 @@ def peaking_time(time, value, charge_time, window=3e-6):
     The baseline is the last sample before the charge. The top is found within `window` and refined
     by a parabola through the highest sample and its neighbours.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    time, value = finite("peaking time", time, value)
+    if time.shape != value.shape:
+        raise MeasureError("peaking time: time and value differ in length")
     before = np.nonzero(time < charge_time)[0]
     if before.size == 0:
         raise MeasureError("no sample before the charge")
@@ -121,7 +131,7 @@ def code_from_bits(time, bits, done, vdd):
     """
     if len(bits) != 8:
         raise MeasureError(f"{len(bits)} code bits, expected 8")
-    time = np.asarray(time, dtype=float)
+    time, done, *bits = finite("code", time, done, *bits)
     crossing_time(time, done, vdd / 2, falling=False)
     last = -1
     if done[last] < 0.8 * vdd:

@@ -120,6 +120,21 @@ def test_peaking_time_refuses_a_pulse_with_no_top():
         measure.peaking_time(time, cr_rc(time, 0.61e-6, 1e-6, 0.2), 0.0)
 
 
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf])
+def test_peaking_time_refuses_a_value_that_is_not_finite(bad):
+    time = np.arange(0, 4e-6, 2e-9)
+    pulse = cr_rc(time, 0.61e-6, 1e-6, 0.2)
+    for index in (600, 1500, 1900):
+        spoiled = pulse.copy()
+        spoiled[index] = bad
+        with pytest.raises(MeasureError, match="not a finite"):
+            measure.peaking_time(time, spoiled, 0.61e-6)
+    spoiled_time = time.copy()
+    spoiled_time[800] = bad
+    with pytest.raises(MeasureError, match="not a finite"):
+        measure.peaking_time(spoiled_time, pulse, 0.61e-6)
+
+
 # Code
 
 def bit_waves(code, time, done_at=3e-6):
@@ -154,6 +169,25 @@ def test_code_fails_on_a_bit_mid_rail_or_a_missing_bit():
         measure.code_from_bits(time, bits, done, VDD)
     with pytest.raises(MeasureError, match="7 code bits"):
         measure.code_from_bits(time, bits[:7], done, VDD)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_code_refuses_a_sample_that_is_not_finite(bad):
+    time = np.linspace(0, 5e-6, 501)
+    bits, done = bit_waves(150, time)
+    for weight in (0, 5):
+        spoiled = [bit.copy() for bit in bits]
+        spoiled[weight][-1] = bad
+        with pytest.raises(MeasureError, match="not a finite"):
+            measure.code_from_bits(time, spoiled, done, VDD)
+    spoiled_done = done.copy()
+    spoiled_done[200] = bad
+    with pytest.raises(MeasureError, match="not a finite"):
+        measure.code_from_bits(time, bits, spoiled_done, VDD)
+    spoiled_time = time.copy()
+    spoiled_time[-1] = bad
+    with pytest.raises(MeasureError, match="not a finite"):
+        measure.code_from_bits(spoiled_time, bits, done, VDD)
 
 
 # Noise
