@@ -33,16 +33,24 @@ def held(blocks, charge):
     return blocks.pedestal + blocks.gain * charge + blocks.curvature * charge ** 2
 
 
+def start_level(blocks, charge):
+    """Hold node as the sink starts: the held value less the droop over the gap, with the start step."""
+    return held(blocks, charge) - blocks.droop * blocks.gap + blocks.start_step
+
+
+def fall_level(blocks):
+    """Hold node as the comparator falls, its delay after the node passes the trip point."""
+    trip = blocks.threshold + blocks.comparator_offset
+    return trip - blocks.rundown_slope * blocks.comparator_delay
+
+
 def count_before_rounding(blocks, charge):
     """Clock periods from the sink's start to the synchronised fall of the comparator.
 
-    At the sink's start the hold node has lost the droop over the gap and taken the start step.
-    The sink then runs it down at the run-down slope, the comparator falls its delay after the
-    node passes the trip point, and the synchroniser adds two clocks.
+    The sink runs the hold node down at the run-down slope from its start level to the level at
+    which the comparator falls, and the synchroniser adds two clocks.
     """
-    start = held(blocks, charge) - blocks.droop * blocks.gap + blocks.start_step
-    trip = blocks.threshold + blocks.comparator_offset
-    fall = (start - trip) / blocks.rundown_slope + blocks.comparator_delay
+    fall = (start_level(blocks, charge) - fall_level(blocks)) / blocks.rundown_slope
     return fall / CLOCK + SYNC_CLOCKS
 
 

@@ -152,12 +152,24 @@ def noise(env):
 
 
 def channel(env):
+    """The channel converting 8 fC: its code, and its run-down as the model describes one."""
     run_deck(env, "channel")
-    names = [f"v(code{bit})" for bit in range(8)] + ["v(ovf)", "v(done)"]
+    names = [f"v(code{bit})" for bit in range(8)] + ["v(ovf)", "v(done)", "v(xchan.hold)", "v(xchan.rd_en)",
+                                                     "v(xchan.cmp)"]
     wave = measure.read_wrdata(env["dir"] / "channel.data", names)
     bits = [wave[f"v(code{bit})"] for bit in range(8)]
     code = measure.code_from_bits(wave["time"], bits, wave["v(done)"], env["vdd"])
-    return code
+
+    duration, start_level, fall_level, slope = measure.rundown_edges(
+        wave["time"], wave["v(xchan.hold)"], wave["v(xchan.rd_en)"], wave["v(xchan.cmp)"], env["vdd"],
+        after=CHARGE_TIME)
+    return {
+        "code": code,
+        "count": duration / model.CLOCK + model.SYNC_CLOCKS,
+        "start_level": start_level,
+        "fall_level": fall_level,
+        "slope": slope,
+    }
 
 
 # Model and figures
@@ -185,6 +197,7 @@ def main():
     codes = model.code(blocks, sweep)
     inl, inl_charge = model.inl(sweep, counts)
     code_8fc = int(model.code(blocks, 8e-15))
+    count_8fc = float(model.count_before_rounding(blocks, 8e-15))
 
     transistors = channel(env)
 
@@ -210,8 +223,14 @@ def main():
         "overflow_16fc": int(model.overflow(blocks, 16e-15)),
         "inl_lsb": abs(inl),
         "inl_at_fc": inl_charge * 1e15,
-        "transistor_code_8fc": transistors,
-        "agreement_8fc_lsb": abs(code_8fc - transistors),
+        "transistor_code_8fc": transistors["code"],
+        "agreement_8fc_lsb": abs(code_8fc - transistors["code"]),
+        "count_8fc": count_8fc,
+        "transistor_count_8fc": transistors["count"],
+        "count_error_8fc_lsb": count_8fc - transistors["count"],
+        "start_error_8fc_lsb": (float(model.start_level(blocks, 8e-15)) - transistors["start_level"]) / lsb,
+        "fall_error_8fc_lsb": (model.fall_level(blocks) - transistors["fall_level"]) / lsb,
+        "slope_error_pct": (blocks.rundown_slope / transistors["slope"] - 1) * 100,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -145,6 +145,29 @@ def code_from_bits(time, bits, done, vdd):
     return code
 
 
+# Run-down
+
+def rundown_edges(time, hold, enable, comparator, vdd, after):
+    """One run-down as the model describes it, from the channel's own waveforms.
+
+    The sink starts where `enable` rises through half the supply after `after`, and the run ends
+    where `comparator` next falls through it. The line through the hold node, fitted from 0.1 us
+    after the start to 20 mV above its level at the fall, is drawn back to the start. Returns the
+    time from start to fall, the line's level at the start, the level at the fall and the fall rate.
+    """
+    time, hold, enable, comparator = finite("run-down", time, hold, enable, comparator)
+    half = vdd / 2
+    start = crossing_time(time, enable, half, falling=False, start=after)
+    fall = crossing_time(time, comparator, half, falling=True, start=start)
+    at_fall = float(np.interp(fall, time, hold))
+    reach = crossing_time(time, hold, at_fall + 0.02, falling=True, start=start)
+    fit_start = start + 0.1e-6
+    slope, at_fit_start, _ = line_fit(time, hold, fit_start, reach)
+    if not slope < 0:
+        raise MeasureError("the hold node does not fall during the run-down")
+    return fall - start, at_fit_start - slope * (fit_start - start), at_fall, -slope
+
+
 # Noise
 
 def integrated_noise(frequency, density):

@@ -190,6 +190,56 @@ def test_code_refuses_a_sample_that_is_not_finite(bad):
         measure.code_from_bits(spoiled_time, bits, done, VDD)
 
 
+# Run-down
+
+def conversion(start=1.65e-6, step=-1e-3, slope=0.1e6, trip=0.3, delay=50e-9, held=0.6):
+    """Hold, enable and comparator of one run-down on a 1 ns grid, each edge 2 ns long."""
+    time = np.arange(0, 6e-6, 1e-9)
+    running = time >= start
+    hold = np.where(running, held + step - slope * (time - start), held)
+    crossing = start + (held + step - trip) / slope
+    enable = VDD * np.clip((time - start) / 2e-9 + 0.5, 0, 1)
+    comparator = VDD * np.clip((crossing + delay - time) / 2e-9 + 0.5, 0, 1)
+    return time, hold, enable, comparator
+
+
+def test_rundown_of_a_known_conversion():
+    time, hold, enable, comparator = conversion()
+    duration, start_level, fall_level, slope = measure.rundown_edges(time, hold, enable, comparator, VDD, 0.61e-6)
+    assert duration == pytest.approx(2.99e-6 + 50e-9, abs=1.5e-9)
+    assert start_level == pytest.approx(0.599, abs=1e-5)
+    assert fall_level == pytest.approx(0.295, abs=2e-4)
+    assert slope == pytest.approx(0.1e6, rel=1e-4)
+
+
+def test_rundown_tells_slope_step_and_delay_apart():
+    time, hold, enable, comparator = conversion(step=1e-3, slope=0.2e6, delay=100e-9)
+    duration, start_level, fall_level, slope = measure.rundown_edges(time, hold, enable, comparator, VDD, 0.61e-6)
+    assert duration == pytest.approx(0.301 / 0.2e6 + 100e-9, abs=1.5e-9)
+    assert start_level == pytest.approx(0.601, abs=1e-5)
+    assert fall_level == pytest.approx(0.28, abs=4e-4)
+    assert slope == pytest.approx(0.2e6, rel=1e-4)
+
+
+def test_rundown_needs_its_edges_in_their_senses():
+    time, hold, enable, comparator = conversion()
+    with pytest.raises(MeasureError, match="rising"):
+        measure.rundown_edges(time, hold, VDD - enable, comparator, VDD, 0.61e-6)
+    with pytest.raises(MeasureError, match="falling"):
+        measure.rundown_edges(time, hold, enable, VDD - comparator, VDD, 0.61e-6)
+    with pytest.raises(MeasureError, match="rising"):
+        measure.rundown_edges(time, hold, enable, comparator, VDD, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.rundown_edges(time, 1.2 - hold, enable, comparator, VDD, 0.61e-6)
+
+
+def test_rundown_refuses_a_sample_that_is_not_finite():
+    time, hold, enable, comparator = conversion()
+    hold[3000] = np.nan
+    with pytest.raises(MeasureError, match="not a finite"):
+        measure.rundown_edges(time, hold, enable, comparator, VDD, 0.61e-6)
+
+
 # Noise
 
 def test_white_noise_over_a_band():
@@ -243,6 +293,14 @@ def test_count_terms_carry_their_signs():
     assert model.count_before_rounding(blocks(comparator_delay=25e-9), 8e-15) == pytest.approx(base + 1)
     assert model.count_before_rounding(blocks(droop=2.5e-3 / 30e-9), 8e-15) == pytest.approx(base - 1)
     assert model.count_before_rounding(blocks(rundown_slope=0.2e6), 8e-15) == pytest.approx(52)
+
+
+def test_start_and_fall_levels():
+    # 8 fC holds 0.55 V; 1 mV of droop over the gap and a 2 mV start step
+    assert model.start_level(blocks(droop=1e-3 / 30e-9, start_step=-2e-3), 8e-15) == pytest.approx(0.547)
+    # trip at 0.2995 V, then 50 ns at 0.1 V/us
+    assert model.fall_level(blocks(comparator_offset=-0.5e-3, comparator_delay=50e-9)) == pytest.approx(0.2945)
+    assert model.fall_level(blocks(comparator_offset=0.5e-3)) == pytest.approx(0.3005)
 
 
 def test_code_saturates_at_full_count():

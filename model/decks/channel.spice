@@ -18,10 +18,10 @@ achrun model: the whole channel converting 8 fC on the transistors
 .control
 set wr_singlescale
 set wr_vecnames
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done) v(xchan.hold)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done) v(xchan.hold) v(xchan.rd_en) v(xchan.cmp)
 
 * long enough for a conversion that overflows
 tran 1n 8.3u 0 5n
-wrdata channel.data v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done)
+wrdata channel.data v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ovf) v(done) v(xchan.hold) v(xchan.rd_en) v(xchan.cmp)
 .endc
 .end
