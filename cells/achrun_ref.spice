@@ -31,7 +31,7 @@ xped5 ped_tail vbn_rd vss vss sg13_lv_nmos w=2u l=25u ng=1 m=1
 
 * pedestal current into vref_sh
 xpd pdiode pdiode vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1 ; 80 um2 and strong inversion, 0.3% mirror sigma
-xpo vref_sh pdiode vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1 ; long for ro, its Vsd is 0.3 V above the diode's
+xpo vref_sh pdiode vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1 ; long for ro, its Vsd 18 mV below the diode's at ss_70c to 0.34 V above at ff_70c
 
 * pedestal resistor from vref_sh into the vth pin
 xrped vref_sh vth vss rppd w=1u l=37.67u b=4 ; 50 kohm typical, 50 mV at 1 uA
