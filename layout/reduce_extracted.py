@@ -2,8 +2,9 @@
 
 Three steps, each with a measured reason in the design note:
 - The body of each rppd segment comes out as a net of its own, tied to ground through Rfloat
-  (1e15 ohm) and coupled to its neighbours. Those nets only slow the simulator down, so they
-  are dropped with the capacitors that touch them.
+  (1e15 ohm) and coupled to its neighbours. The kit's rppd model already carries the body's
+  capacitance to its bn terminal while postsim stays 0, as it does here, so those nets would
+  count it twice. They are dropped with the capacitors that touch them.
 - A resistor drawn as straight rppd segments in series becomes three rppd sections of the same
   resistance. A section's length is the sum of its segments' plus the length that stands for
   the contact heads it loses, and the wiring capacitance of each node inside it is shared
@@ -116,6 +117,9 @@ class Netlist:
         if not self.head or not any(line.lower().startswith(".subckt") for line in self.head):
             raise ValueError("no .subckt, not an extracted netlist")
 
+    # The model gives 7.2 fF for a 74.64 um by 0.5 um segment at res_typ. Magic's body nets hold
+    # 340 fF to ground in achrun_csa against about 300 fF from the model, and about 5 fF of
+    # coupling to signal nets in each cell, which is lost.
     def drop_floating(self):
         self.caps = [cap for cap in self.caps if not self.floating.intersection(cap[1:3])]
         self.floating = set()
