@@ -2,6 +2,7 @@
 """Bench logic_flow: achrun_ctrl through ORFS to a routed layout, then its slack at the slow and fast corners."""
 
 import json
+import math
 import os
 import re
 import resource
@@ -23,6 +24,7 @@ LIBERTY = {
 FLOW_TIMEOUT_S = 3600
 SLACK_TIMEOUT_S = 600
 FLOW_CORES = 2
+CHECKS = ("setup", "hold", "recovery", "removal")
 
 
 class Failed(Exception):
@@ -45,28 +47,83 @@ def run(command, log, timeout, env=None):
         raise Failed(f"{' '.join(map(str, command))} exited with {code} (log: {log})\n{tail}")
 
 
-def metrics(path, keys):
+def read_text(path, what):
+    path = Path(path)
     if not path.is_file():
-        raise Failed(f"missing metrics file {path}")
-    data = json.loads(path.read_text())
+        raise Failed(f"missing {what} {path}")
+    return path.read_text(errors="replace")
+
+
+def metrics(path, keys):
+    try:
+        data = json.loads(read_text(path, "metrics file"))
+    except json.JSONDecodeError as error:
+        raise Failed(f"{path} is not JSON: {error}")
+    if not isinstance(data, dict):
+        raise Failed(f"{path} holds no table of metrics")
     missing = [key for key in keys if not isinstance(data.get(key), (int, float))]
     if missing:
         raise Failed(f"{path} has no number for {', '.join(missing)}")
     return [data[key] for key in keys]
 
 
-def route_violations(logs):
-    # The metrics file and the router's own last count must agree.
-    (from_json,) = metrics(logs / "5_2_route.json", ["detailedroute__route__drc_errors"])
-    log = logs / "5_2_route.log"
-    if not log.is_file():
-        raise Failed(f"missing router log {log}")
-    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", log.read_text())
+# Routing
+
+def last_violation_count(text, source):
+    """The router's count after its last iteration."""
+    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", text)
     if not counts:
-        raise Failed(f"no violation count in {log}")
-    if int(counts[-1]) != from_json:
-        raise Failed(f"{log} ends with {counts[-1]} violations, its metrics file says {from_json}")
-    return int(from_json)
+        raise Failed(f"no violation count in {source}")
+    return int(counts[-1])
+
+
+def route_violations(metrics_path, log_path):
+    # The metrics file and the router's own last count must agree.
+    (from_json,) = metrics(metrics_path, ["detailedroute__route__drc_errors"])
+    from_log = last_violation_count(read_text(log_path, "router log"), log_path)
+    if from_log != from_json:
+        raise Failed(f"{log_path} ends with {from_log} violations, {metrics_path} says {from_json}")
+    return from_log
+
+
+# Timing
+
+def corner_slacks(text, corner, source):
+    """Worst slack of each check at one corner, from the 'slack CORNER CHECK VALUE' lines of slack.tcl.
+
+    Every check must be there once with a number. A check with no timed path reads 'none' and
+    fails too, because the SDC gives rst_n recovery and removal checks as well as setup and hold.
+    """
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "slack" or words[1] != corner:
+            continue
+        if len(words) != 4 or words[2] not in CHECKS:
+            raise Failed(f"unparsed line in {source}: {line.strip()!r}")
+        check, value = words[2], words[3]
+        if check in found:
+            raise Failed(f"two {check} lines for the {corner} corner in {source}")
+        if value == "none":
+            raise Failed(f"no {check} path was timed at the {corner} corner ({source})")
+        try:
+            found[check] = float(value)
+        except ValueError:
+            raise Failed(f"unparsed slack in {source}: {line.strip()!r}")
+        if not math.isfinite(found[check]):
+            raise Failed(f"{check} slack {value} in {source}")
+    for check in CHECKS:
+        if check not in found:
+            raise Failed(f"no {check} line for the {corner} corner in {source}")
+    return found
+
+
+def worst_slack(slacks):
+    """The check with the least slack, and that slack."""
+    if not slacks:
+        raise Failed("no slack to take the worst of")
+    check = min(slacks, key=slacks.get)
+    return check, slacks[check]
 
 
 def corner_slack(corner, results, platform_dir, work):
@@ -79,23 +136,7 @@ def corner_slack(corner, results, platform_dir, work):
     log = work / f"slack_{corner}.log"
     run(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "slack.tcl")], log,
         SLACK_TIMEOUT_S, env)
-
-    found = {}
-    for line in log.read_text().splitlines():
-        match = re.fullmatch(r"slack (\w+) (\w+) (\S+)", line.strip())
-        if match and match.group(1) == corner:
-            found[match.group(2)] = match.group(3)
-    for check in ("setup", "hold", "recovery", "removal"):
-        if check not in found:
-            raise Failed(f"no {check} line in {log}")
-    for check in ("setup", "hold"):
-        if found[check] == "none":
-            raise Failed(f"no {check} path was timed at the {corner} corner ({log})")
-    try:
-        slacks = {check: float(value) for check, value in found.items() if value != "none"}
-    except ValueError as error:
-        raise Failed(f"unparsed slack in {log}: {error}")
-    return slacks
+    return corner_slacks(read_text(log, "timing log"), corner, log)
 
 
 def main():
@@ -126,7 +167,7 @@ def main():
     slacks = {corner: corner_slack(corner, results, platform_dir, work) for corner in LIBERTY}
 
     # Routing and area
-    violations = route_violations(logs)
+    violations = route_violations(logs / "5_2_route.json", logs / "5_2_route.log")
     die, core, cells = metrics(logs / "6_report.json", [
         "finish__design__die__area",
         "finish__design__core__area",
@@ -137,7 +178,7 @@ def main():
     for corner, found in slacks.items():
         for check, value in found.items():
             print(f"{check}_slack_{corner}_ns = {value:.4f}")
-        print(f"slack_{corner}_ns = {min(found.values()):.4f}")
+        print(f"slack_{corner}_ns = {worst_slack(found)[1]:.4f}")
     print(f"area_um2 = {die:.1f}")
     print(f"die_area_um2 = {die:.1f}")
     print(f"core_area_um2 = {core:.1f}")
