@@ -40,28 +40,15 @@ let sink_mv = (tail - @n.xrd.xsink1.nsg13_lv_nmos[vdss]) * 1e3
 let sink_mv = min(sink_mv, (tail - @n.xrd.xsink2.nsg13_lv_nmos[vdss]) * 1e3)
 let sink_cas_mv = (steer - tail - @n.xrd.xcas1.nsg13_lv_nmos[vdss]) * 1e3
 let sink_cas_mv = min(sink_cas_mv, (steer - tail - @n.xrd.xcas2.nsg13_lv_nmos[vdss]) * 1e3)
-let ref_mv = 1
-let ref_cas_mv = 1
-let ped_mv = 1
-let ped_cas_mv = 1
-let first = 1
+let ref_mv = 1e4
+let ref_cas_mv = 1e4
+let ped_mv = 1e4
+let ped_cas_mv = 1e4
 foreach unit 1 2 3 4 5
-  let ref = (ref_tail - @n.xref.xref{$unit}.nsg13_lv_nmos[vdss]) * 1e3
-  let ref_cas = (vbn - ref_tail - @n.xref.xcas{$unit}.nsg13_lv_nmos[vdss]) * 1e3
-  let ped = (ped_tail - @n.xref.xped{$unit}.nsg13_lv_nmos[vdss]) * 1e3
-  let ped_cas = (pdiode - ped_tail - @n.xref.xpcas{$unit}.nsg13_lv_nmos[vdss]) * 1e3
-  if first eq 1
-    let ref_mv = ref
-    let ref_cas_mv = ref_cas
-    let ped_mv = ped
-    let ped_cas_mv = ped_cas
-    let first = 0
-  else
-    let ref_mv = min(ref_mv, ref)
-    let ref_cas_mv = min(ref_cas_mv, ref_cas)
-    let ped_mv = min(ped_mv, ped)
-    let ped_cas_mv = min(ped_cas_mv, ped_cas)
-  end
+  let ref_mv = min(ref_mv, (ref_tail - @n.xref.xref{$unit}.nsg13_lv_nmos[vdss]) * 1e3)
+  let ref_cas_mv = min(ref_cas_mv, (vbn - ref_tail - @n.xref.xcas{$unit}.nsg13_lv_nmos[vdss]) * 1e3)
+  let ped_mv = min(ped_mv, (ped_tail - @n.xref.xped{$unit}.nsg13_lv_nmos[vdss]) * 1e3)
+  let ped_cas_mv = min(ped_cas_mv, (pdiode - ped_tail - @n.xref.xpcas{$unit}.nsg13_lv_nmos[vdss]) * 1e3)
 end
 let rundown_margin_mv = min(min(min(sink_mv, sink_cas_mv), min(ref_mv, ref_cas_mv)), min(ped_mv, ped_cas_mv))
 echo "sink_margin_mv = $&sink_mv"
