@@ -48,13 +48,21 @@ xrdenb rd_en_b rden vdd 0 sg13g2_inv_2
 xcmpload cmp_n cmp vdd 0 sg13g2_inv_1
 vtrk trk 0 dc 0 pwl(0 {vdd} {thold} {vdd} {thold+0.1n} 0)
 vrden rden 0 dc {vdd} pwl(0 0 {thold+50n} 0 {thold+50.1n} {vdd})
-vforce force 0 dc 0.5
+vforce force 0 dc 0.5 ac 0
 rforce force hold {rforce}
 
 .nodeset v(in)=0.82 v(xfb.filt)=0.97
 
 .control
 save v(sh_out) v(cmp) v(vdd) i(vforce) v(rd_en)
+
+* hold-node capacitance at 100 kHz, switch open
+op
+alter vforce acmag = 1
+ac lin 1 100k 100k
+let c_hold = -imag(i(vforce)) / (2 * pi * 100e3)
+set c_hold = "$&c_hold"
+alter vforce acmag = 0
 
 * Steady offset of -10, 0 and +10 mV, sink on the forced hold node: baseline against the
 * comparator's trip point, in run-down steps as in bench/pedestal.spice
@@ -69,7 +77,7 @@ foreach millivolts -10 0 10
   dc vforce 0.25 0.35 0.1m
   let half = v(vdd)[0] / 2
   meas dc trip when v(cmp)=half cross=1
-  let pedestal = ($baseline - trip) / ($sink * 25n / 4p)
+  let pedestal = ($baseline - trip) / ($sink * 25n / $c_hold)
   set pedestal_{$millivolts} = "$&pedestal"
 end
 let dc_codes_per_mv = ($pedestal_10 - $pedestal_-10) / 20
