@@ -12,6 +12,15 @@ class MeasureError(ValueError):
     pass
 
 
+def finite(name, *arrays):
+    """The arrays as floats; a value that is NaN or infinite is an error."""
+    converted = [np.asarray(array, dtype=float) for array in arrays]
+    for array in converted:
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{name}: a value that is not a finite number")
+    return converted
+
+
 # Waveform files
 
 def read_wrdata(path, names):
@@ -84,8 +93,9 @@ def peaking_time(time, value, charge_time, window=3e-6):
     The baseline is the last sample before the charge. The top is found within `window` and refined
     by a parabola through the highest sample and its neighbours.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    time, value = finite("peaking time", time, value)
+    if time.shape != value.shape:
+        raise MeasureError("peaking time: time and value differ in length")
     before = np.nonzero(time < charge_time)[0]
     if before.size == 0:
         raise MeasureError("no sample before the charge")
@@ -121,7 +131,7 @@ def code_from_bits(time, bits, done, vdd):
     """
     if len(bits) != 8:
         raise MeasureError(f"{len(bits)} code bits, expected 8")
-    time = np.asarray(time, dtype=float)
+    time, done, *bits = finite("code", time, done, *bits)
     crossing_time(time, done, vdd / 2, falling=False)
     last = -1
     if done[last] < 0.8 * vdd:
@@ -133,6 +143,29 @@ def code_from_bits(time, bits, done, vdd):
             raise MeasureError(f"bit {weight} at {level:.0%} of the supply")
         code += (level >= 0.8) << weight
     return code
+
+
+# Run-down
+
+def rundown_edges(time, hold, enable, comparator, vdd, after):
+    """One run-down as the model describes it, from the channel's own waveforms.
+
+    The sink starts where `enable` rises through half the supply after `after`, and the run ends
+    where `comparator` next falls through it. The line through the hold node, fitted from 0.1 us
+    after the start to 20 mV above its level at the fall, is drawn back to the start. Returns the
+    time from start to fall, the line's level at the start, the level at the fall and the fall rate.
+    """
+    time, hold, enable, comparator = finite("run-down", time, hold, enable, comparator)
+    half = vdd / 2
+    start = crossing_time(time, enable, half, falling=False, start=after)
+    fall = crossing_time(time, comparator, half, falling=True, start=start)
+    at_fall = float(np.interp(fall, time, hold))
+    reach = crossing_time(time, hold, at_fall + 0.02, falling=True, start=start)
+    fit_start = start + 0.1e-6
+    slope, at_fit_start, _ = line_fit(time, hold, fit_start, reach)
+    if not slope < 0:
+        raise MeasureError("the hold node does not fall during the run-down")
+    return fall - start, at_fit_start - slope * (fit_start - start), at_fall, -slope
 
 
 # Noise
