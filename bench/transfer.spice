@@ -31,7 +31,7 @@ vlead_time plead 0 dc {tlead}
 
 * A looser relative tolerance halves the run's CPU time, and xtrtol gives the step control its
 * usual truncation-error factor of 7, which ngspice drops to 1 wherever an XSPICE device sits in
-* the circuit. At tt the five codes came out as with a factor of 1.
+* the circuit. At tt, ss_0c and ff_70c the five codes came out as with a factor of 1.
 .option reltol=1e-3
 
 .control
