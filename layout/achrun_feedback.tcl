@@ -109,16 +109,17 @@ proc rail {kind right y1 y2} {
 }
 
 # A column of units at the block's x, one a row from y0 up. Roles map each kind to a name (a
-# trailing # takes the row number), a role and the x of the track that the drain's stub reaches,
-# none for a dummy. Returns the last row's y.
+# trailing # takes the row number), a role, the x of the track that the drain's stub reaches
+# (none for a dummy) and optionally a width other than the column's. Returns the last row's y.
 proc column {block device w l y0 pitch level kinds roles} {
     upvar 1 $block column
     set row 0
     foreach kind $kinds {
         set y [expr {$y0 + $pitch * $row}]
-        lassign [dict get $roles $kind] name role target
+        lassign [dict get $roles $kind] name role target width
+        if {$width eq ""} {set width $w}
         if {[string index $name end] eq "#"} {set name [string range $name 0 end-1]$row}
-        unit $name $device $w $l $column(x) $y $role
+        unit $name $device $width $l $column(x) $y $role
         if {$role ne "dummy"} {stub [expr {$column(left) - 0.1}] $y $target $level}
         incr row
     }
@@ -135,7 +136,7 @@ set tail(tailr) [expr {$tail(left) - 3.0}]
 set half {R T R R R D R R R T R R R D R R}
 column tail sg13_lv_nmos 1 128 4.0 2.0 2 [concat X [lreverse $half] $half X] [list \
     X {tail_dummy# dummy} D [list xmf4_# diode $tail(ib3)] \
-    T [list xmt_# active $tail(tail)] R [list xmtr_# active $tail(tailr)]]
+    T [list xmt_# active $tail(tail)] R [list xmtr_# active $tail(tailr) 1.03]]
 gatebar [expr {$tail(left) + 1.0}] 1 6.0 68.0
 rail p $tail(right) 1.6 73.98
 
@@ -156,7 +157,8 @@ set pair(in) [expr {$pair(right) + 2.0}]
 set pair(filt) [expr {$pair(right) + 3.0}]
 set pair(vref) [expr {$pair(x) - 2.5}]
 set pair(out) [expr {$pair(x) + 2.5}]
-set half {2 1 1 2 2 1 1 2 2 1 1 2}
+# The column starts low enough that the stubs of xmk1 and xmk2 pass below those of xmk4 and xmk3.
+set half {2 1 1 2 2 1}
 set y 75.5
 set previous 1.5
 foreach kind [concat X [lreverse $half] A B $half X] {
@@ -189,7 +191,7 @@ set pair(top) $y
 
 # Routing channel above the pairs: metal4 tracks, one per net
 set channel [expr {$pair(top) + 3.0}]
-foreach net {ib3 dump fr pz ib4 ib2 out in filt} {
+foreach net {ib3 dump fr pz ib4 ib2 vcg out in filt} {
     set track($net) $channel
     set channel [expr {$channel + 1.0}]
 }
@@ -225,7 +227,7 @@ set leak(right) 58.0
 set leak(x) 54.0
 set leak(pz) [expr {$leak(left) - 1.5}]
 column leak sg13_lv_pmos 2 8 79.0 3.0 3 {X R R R K4 K3 R R R X} [list \
-    X {leak_dummy# dummy} R [list xmr4_# active $leak(pz)] \
+    X {leak_dummy# dummy} R [list xmr4_# active $leak(pz) 2.06] \
     K4 [list xmk4 active $pair(in)] K3 [list xmk3 diode $pair(filt)]]
 gatebar [expr {$leak(left) + 1.0}] 2 82.0 103.0
 rail n $leak(right) 77.9 107.1
@@ -253,13 +255,16 @@ set bias(right) 143.0
 set bias(x) 139.0
 set bias(ib) [expr {$bias(left) - 1.0}]
 set bias(ib2) [expr {$bias(left) - 2.0}]
-column bias sg13_lv_nmos 1 8 79.0 2.0 2 {X D D D D D D O D D D D D D X} [list \
-    X {bias_dummy# dummy} D [list xmf0_# diode $bias(ib)] O [list xmf1 active $bias(ib2)]]
-gatebar [expr {$bias(left) + 1.0}] 1 81.0 105.0
-rail p $bias(right) 73.5 108.0
+set bias(vcg) [expr {$bias(left) - 3.0}]
+column bias sg13_lv_nmos 1 8 79.0 2.0 2 {X D D D D D D O C C C D D D D D D X} [list \
+    X {bias_dummy# dummy} D [list xmf0_# diode $bias(ib)] O [list xmf1 active $bias(ib2)] \
+    C [list xmc3_# active $bias(vcg)]]
+gatebar [expr {$bias(left) + 1.0}] 1 81.0 111.0
+rail p $bias(right) 73.5 114.0
 bar m2 $bias(ib)
 
-# PMOS 1u/8u units on ib2: xmf3 and xmf5 at the centre of xmf2 and xmr8
+# PMOS 1u/8u units on ib2: xmf3 and xmf5 at the centre of xmf2 and xmr8, and the common-gate
+# bias diode xmc1 on its own gate past the top dummy
 set fold(left) 47.0
 set fold(right) 55.0
 set fold(x) 51.0
@@ -267,23 +272,25 @@ set fold(ib2) [expr {$fold(left) - 1.0}]
 set fold(ib3) [expr {$fold(left) - 2.0}]
 set fold(frd) [expr {$fold(left) - 3.0}]
 set fold(fr) [expr {$fold(left) - 4.0}]
+set fold(vca) [expr {$fold(left) - 5.0}]
 set fold(bottom) [expr {$channel + 1.0}]
-set fold(top) [column fold sg13_lv_pmos 1 8 $fold(bottom) 2.0 2 {X R R F R R F R T F S R F R R F R R X} [list \
+set fold(top) [column fold sg13_lv_pmos 1 8 $fold(bottom) 2.0 2 {X R R F R R F R T F S R F R R F R R X A X} [list \
     X {fold_dummy# dummy} R [list xmr8_# active $fold(fr)] F [list xmf2_# diode $fold(ib2)] \
-    T [list xmf3 active $fold(ib3)] S [list xmf5 active $fold(frd)]]]
-gatebar [expr {$fold(left) + 1.0}] 1 [expr {$fold(bottom) + 2.0}] [expr {$fold(top) - 2.0}]
+    T [list xmf3 active $fold(ib3)] S [list xmf5 active $fold(frd)] A [list xmc1 diode $fold(vca)]]]
+gatebar [expr {$fold(left) + 1.0}] 1 [expr {$fold(bottom) + 2.0}] [expr {$fold(bottom) + 34.0}]
 rail n $fold(right) [expr {$fold(bottom) - 0.5}] [expr {$fold(top) + 0.6}]
 set vdd(y) [expr {$fold(top) + 2.0}]
 
-# PMOS 1u/4u units: xmr9 and xmr9d side by side between the xmr7 diodes
+# PMOS 1u/4u units: xmr9, xmr9d and the two of xmc2 side by side between the xmr7 diodes
 set cascode(left) [expr {$pair(vref) - 2.0}]
 set cascode(right) [expr {$pair(vref) + 2.0}]
 set cascode(dump) [expr {$cascode(left) - 1.0}]
 set cascode(pz) [expr {$cascode(left) - 2.0}]
 set cascode(ib4) [expr {$cascode(left) - 3.0}]
+set cascode(vcg) [expr {$pair(vref) + 1.0}]
 set cascode(bottom) [expr {$fold(bottom) + 1.0}]
 set row 0
-foreach kind {X D D D C E D D D X} {
+foreach kind {X D D D C E B B D D D X} {
     set y [expr {$cascode(bottom) + 2.0 * $row}]
     set end [expr {$cascode(left) - 0.1}]
     set out [expr {$cascode(right) + 0.1}]
@@ -294,24 +301,29 @@ foreach kind {X D D D C E D D D X} {
             unit xmr9 sg13_lv_pmos 1 4 $pair(vref) $y active
             stub $end $y $cascode(pz) 2
             stub $out $y $fold(fr) 2
-            gatevia $pair(vref) $y 1
+            gatevia $cascode(vcg) $y 1
         }
         E {
             unit xmr9d sg13_lv_pmos 1 4 $pair(vref) $y active
             stub $end $y $cascode(ib4) 2
             stub $out $y $fold(frd) 2
-            gatevia $pair(vref) $y 1
+            gatevia $cascode(vcg) $y 1
+        }
+        B {
+            unit xmc2_$row sg13_lv_pmos 1 4 $pair(vref) $y diode
+            stub $out $y $fold(vca) 2
+            gatevia $cascode(vcg) $y 1
         }
     }
     incr row
 }
 
-# The rail is cut where xmr9 and xmr9d take their sources out to the right, and a
+# The rail is cut where xmr9, xmr9d and xmc2 take their sources out to the right, and a
 # metal2 jumper joins its two halves.
 set low [expr {$cascode(bottom) + 6.6}]
-set high [expr {$cascode(bottom) + 11.4}]
+set high [expr {$cascode(bottom) + 15.4}]
 rail n $cascode(right) [expr {$cascode(bottom) - 0.7}] $low
-rail n $cascode(right) $high [expr {$cascode(bottom) + 18.7}]
+rail n $cascode(right) $high [expr {$cascode(bottom) + 22.7}]
 span nsd [expr {$cascode(right) + 1.2}] $low [expr {$cascode(right) + 1.68}] $high
 set jumper [expr {$cascode(right) + 0.72}]
 vias $jumper [expr {$low - 0.4}] 1 2
@@ -321,7 +333,7 @@ rectangle nwell [expr {$cascode(left) - 0.8}] [expr {$fold(bottom) - 1.0}] \
     [expr {$fold(right) + 2.2}] [expr {$fold(top) + 1.0}]
 
 # vdd: rails of the PMOS joined by a metal1 strip above them
-span m1 [expr {$cascode(right) + 0.24}] [expr {$cascode(bottom) + 18.7}] [expr {$cascode(right) + 1.68}] $vdd(y)
+span m1 [expr {$cascode(right) + 0.24}] [expr {$cascode(bottom) + 22.7}] [expr {$cascode(right) + 1.68}] $vdd(y)
 span m1 [expr {$fold(right) + 0.24}] [expr {$fold(top) + 0.6}] [expr {$fold(right) + 1.68}] $vdd(y)
 span m1 [expr {$leak(right) + 1.2}] 107.1 [expr {$leak(right) + 1.68}] [expr {$vdd(y) + 0.5}]
 span m1 [expr {$cascode(right) + 0.24}] $vdd(y) [expr {$leak(right) + 1.68}] [expr {$vdd(y) + 0.5}]
@@ -334,6 +346,7 @@ foreach {net first first_level second second_level} {
     pz cascode 2 leak 3
     ib4 cascode 2 sink 2
     ib2 fold 2 bias 2
+    vcg cascode 3 bias 2
 } {
     upvar 0 $first one $second other
     vias $one($net) $track($net) $first_level 4
@@ -376,12 +389,38 @@ set strap [expr {$cfilt(y) + 15.0}]
 span m5 [expr {$vdd(x) - 0.5}] [expr {$strap - 0.5}] [expr {$cfilt(x) - 19.2}] [expr {$strap + 0.5}]
 place vdd_via via $vdd(x) $strap metalbot metal1 metaltop metal5 nxcuts 2 nycuts 2
 
-# Vertical bars over every point noted on them
+# Filter capacitors on ib2 and ib4 over the tail array, 2 x 2 units of 28 um each. Metal5 fills
+# the gap between an array's two columns of bottom plates, and a TopMetal1 bar above the array,
+# 1.64 um clear of the plates, joins its top plates and runs on to a riser from the net's track.
+proc filter {instance x y net riser track} {
+    place $instance cap_cmim $x $y w 28 l 28 nx 2 ny 2
+    span m5 [expr {$x - 0.3}] [expr {$y - 29.8}] [expr {$x + 0.3}] [expr {$y + 29.8}]
+    set bar [expr {$y + 32.4}]
+    foreach column {-14.9 14.9} {
+        span m6 [expr {$x + $column - 0.82}] [expr {$y + 29.7}] [expr {$x + $column + 0.82}] $bar
+    }
+    span m6 [expr {min($x - 14.9, $riser) - 0.82}] [expr {$bar - 0.82}] \
+        [expr {max($x + 14.9, $riser) + 0.82}] [expr {$bar + 0.82}]
+    span m6 [expr {$riser - 0.82}] $bar [expr {$riser + 0.82}] $track
+    place ${net}_via via $riser $track metalbot metal4 metaltop metal6
+}
+filter xcib2 31.0 36.0 ib2 50.0 $track(ib2)
+filter xcib4 100.0 36.0 ib4 $sink(ib4) $track(ib4)
+
+# Bottom plates: vdd from the leakage column's rail, vss from the tail array's rail
+span m5 58.2 65.0 59.2 78.9
+place vdd_plate_via via 58.7 78.5 metalbot metal1 metaltop metal5 nxcuts 2 nycuts 2
+span m5 129.0 35.5 135.2 36.5
+place vss_plate_via via 134.7 36.0 metalbot metal1 metaltop metal5 nxcuts 2 nycuts 2
+
+# Vertical bars over every point noted on them, with the pins of vref and pz on theirs
+note 3 $pair(vref) [expr {$pair(top) + 1.0}]
+note 3 $leak(pz) [expr {$track(pz) - 2.0}]
 foreach {layer x} [list \
         m3 $pair(tail) m3 $pair(fr) m3 $pair(dump) m3 $pair(in) m3 $pair(filt) \
         m3 $pair(vref) m3 $pair(out) m3 $leak(pz) m2 $tail(ib3) \
-        m2 $sink(ib4) m2 $bias(ib2) m2 $fold(fr) m2 $fold(frd) m2 $fold(ib3) m2 $fold(ib2) \
-        m2 $cascode(dump) m2 $cascode(pz) m2 $cascode(ib4)] {
+        m2 $sink(ib4) m2 $bias(ib2) m2 $bias(vcg) m2 $fold(fr) m2 $fold(frd) m2 $fold(ib3) m2 $fold(ib2) \
+        m2 $fold(vca) m2 $cascode(dump) m2 $cascode(pz) m2 $cascode(ib4) m3 $cascode(vcg)] {
     bar $layer $x
 }
 
@@ -392,7 +431,7 @@ pin in m4 [expr {$cf(x) - 4.0}] $track(in) 3
 pin out m4 [expr {$cf(out) - 4.0}] $track(out) 4
 pin vref m3 $pair(vref) [expr {$pair(top) + 1.0}] 5
 pin ib m2 $bias(ib) 81.0 6
-pin pz m3 $leak(pz) 110.0 7
+pin pz m3 $leak(pz) [expr {$track(pz) - 2.0}] 7
 net_label filt m3 $pair(filt) [expr {$pair(top) - 4.0}]
 net_label tail m3 $pair(tail) 90.0
 net_label tailr m3 $pair(tailr) 90.0
