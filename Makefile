@@ -86,7 +86,9 @@ pedestal-200: $(RECORD)/pedestal200/pedestal.ss_0c.md $(RECORD)/pedestal200/pede
 	{ echo "# Pedestal over 200 samples: written by make pedestal-200 on commit $$(git rev-parse --short HEAD)"; \
 	  echo; cat $^; } > doc/record/pedestal200.md
 
-overrange: $(RECORD)/overrange/overrange.ss_0c.md $(RECORD)/overrange/overrange.ff_70c.md
+OVERRANGE_RUNS := overrange.tt overrange.ss_0c overrange.ss_70c overrange.ff_70c
+
+overrange: $(OVERRANGE_RUNS:%=$(RECORD)/overrange/%.md)
 	mkdir -p doc/record
 	{ echo "# Over-range run: written by make overrange on commit $$(git rev-parse --short HEAD)"; \
 	  echo; cat $^; } > doc/record/overrange.md
