@@ -2,12 +2,12 @@
 .subckt achrun_rundown vdd vss hold rd_en rd_en_b vbn vbc
 
 * sink, two units of the reference stack
-xsink1 tail vbn vss vss sg13_lv_nmos w=2u l=25u ng=1 m=1 ; 200 nA unit, 50 um2 and W/L 0.08 for 0.7% mirror sigma
-xsink2 tail vbn vss vss sg13_lv_nmos w=2u l=25u ng=1 m=1 ; as xsink1
+xsink1 tail vbn vss vss sg13_lv_nmos w=12.8u l=8u ng=1 m=1 ; 200 nA unit, W/L 1.6 in weak inversion for a Vdsat of 0.13 V at 70 C
+xsink2 tail vbn vss vss sg13_lv_nmos w=12.8u l=8u ng=1 m=1 ; as xsink1
 
 * cascode
-xcas1 steer vbc tail vss sg13_lv_nmos w=6u l=4u ng=2 m=1 ; weak inversion for a 0.1 V knee, long for output resistance
-xcas2 steer vbc tail vss sg13_lv_nmos w=6u l=4u ng=2 m=1 ; as xcas1
+xcas1 steer vbc tail vss sg13_lv_nmos w=12u l=4u ng=2 m=1 ; weak inversion, Vdsat 0.12 V at 70 C, small drain on the hold node
+xcas2 steer vbc tail vss sg13_lv_nmos w=12u l=4u ng=2 m=1 ; as xcas1
 
 * steering switches
 xsw_hold hold rd_en steer vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; small, its off leakage into hold is under 1 pA at ff, 70 C

@@ -52,6 +52,65 @@ amplifier's first stage through a degenerated NMOS (0.35 uA, 300 kohm). Its own 
 reaches the pedestal. The pedestal sigma over 20 seeds is 0.89 to 0.90 LSB at the slow corners
 (pedestal), and 0.93 to 0.94 LSB over 200 seeds (doc/corners.rst).
 
+Run-down sink headroom
+----------------------
+
+With the hold node at vth = 0.30 V the sink's unit and cascode share about 0.297 V, and each must
+stay 20 mV above its Vdsat at every corner (rundown_margin). In weak inversion the kit's Vdsat is
+about 4 kT/q, 0.10 V at 0 C and 0.12 to 0.13 V at 70 C, so at 70 C the units' Vds has a window
+of less than 10 mV, and it must follow kT/q. The units (12.8u/8u, W/L 1.6) and cascodes
+(12u/4u) are therefore all in weak inversion, and the cascode gate is built from a level that
+tracks the units' Vdsat. A wide device (xtrack, 216u/6u) sits on two units with its gate about
+55 mV above the mirror gate, so its source is kT/q times the log of the W/L ratio plus that drop
+over n. A diode-connected copy of the run-down cascode on that node gives vbc_rd, which puts every
+cascode's source at the same level. Both take their current from xtrack's own 200 nA through a
+PMOS mirror. A feed from the pedestal mirror left a state without current, and the operating
+point of the pedestal deck at ss_0c found it.
+
+The reference's cascodes no longer drain into the mirror gate, whose Vgs is only 0.06 V at
+ff_70c. They drain into ref_top, and an NMOS follower takes vbn_rd a Vgs below it. The loop node
+carries 0.6 pF behind 200 kohm, which holds the overshoot on a 5% step of iref to 8 to 11%. The
+least margins over the sink and the reference's stacks, on the schematic, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sink unit
+     - sink cascode
+     - reference units
+     - reference cascodes
+     - pedestal copy
+   * - tt
+     - 26.1 mV
+     - 52.1 mV
+     - 26.1 mV
+     - 293 mV
+     - 31.0 mV
+   * - ss_0c
+     - 27.2 mV
+     - 69.0 mV
+     - 28.5 mV
+     - 436 mV
+     - 28.4 mV
+   * - ss_70c
+     - 23.1 mV
+     - 24.3 mV
+     - 23.4 mV
+     - 296 mV
+     - 24.3 mV
+   * - ff_70c
+     - 24.7 mV
+     - 24.1 mV
+     - 22.1 mV
+     - 98 mV
+     - 33.3 mV
+
+The price is the weak-inversion units' output slope. A DC sweep of the hold node from 0.3 to
+0.8 V in the same deck moves the sink current by 0.5 to 0.8%, against 0.3 to 0.5% with the
+earlier 2u/25u units. The sink current's sigma over 20 samples at tt is 0.9% (0.7% before), and
+the reference draws about 1.5 uA more.
+
 The CSA's cascode headroom
 --------------------------
 
@@ -206,9 +265,9 @@ Switch leakage hot
    without dummies (droop).
 
 Cascode headroom slow and cold
-   The cascode gates of the CSA come from replicas of the cascodes on resistor drops, and those
-   of the run-down sink from diodes that track the devices' thresholds, so the headroom holds
-   from ss_0c to ff_70c. The fold sink's gate is filtered by 1 Mohm on a 40 pF MOS capacitor,
+   The cascode gates of the CSA come from replicas of the cascodes on resistor drops, and that
+   of the run-down sink from a level that follows kT/q (Run-down sink headroom), so the headroom
+   holds from ss_0c to ff_70c. The fold sink's gate is filtered by 1 Mohm on a 40 pF MOS capacitor,
    because a 16 times mirror of a noisy diode otherwise dominates the noise.
 
 Converter
