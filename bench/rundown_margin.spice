@@ -35,7 +35,6 @@ let steer = v(xrd.steer)
 let ref_tail = v(xref.ref_tail)
 let ped_tail = v(xref.ped_tail)
 let ref_top = v(xref.ref_top)
-let track_tail = v(xref.track_tail)
 let pdiode = v(xref.pdiode)
 let sink_mv = (tail - @n.xrd.xsink1.nsg13_lv_nmos[vdss]) * 1e3
 let sink_mv = min(sink_mv, (tail - @n.xrd.xsink2.nsg13_lv_nmos[vdss]) * 1e3)
@@ -43,20 +42,12 @@ let sink_cas_mv = (steer - tail - @n.xrd.xcas1.nsg13_lv_nmos[vdss]) * 1e3
 let sink_cas_mv = min(sink_cas_mv, (steer - tail - @n.xrd.xcas2.nsg13_lv_nmos[vdss]) * 1e3)
 let ref_mv = 1e4
 let ref_cas_mv = 1e4
-let ped_mv = 1e4
-let ped_cas_mv = 1e4
 foreach unit 1 2 3 4 5
   let ref_mv = min(ref_mv, (ref_tail - @n.xref.xref{$unit}.nsg13_lv_nmos[vdss]) * 1e3)
   let ref_cas_mv = min(ref_cas_mv, (ref_top - ref_tail - @n.xref.xcas{$unit}.nsg13_lv_nmos[vdss]) * 1e3)
-  let ped_mv = min(ped_mv, (ped_tail - @n.xref.xped{$unit}.nsg13_lv_nmos[vdss]) * 1e3)
-  let ped_cas_mv = min(ped_cas_mv, (pdiode - ped_tail - @n.xref.xpcas{$unit}.nsg13_lv_nmos[vdss]) * 1e3)
 end
-* The diodes xfload and xreplica sit below their Vdsat at ff_70c and are left out, because
-* no current is copied from their drains.
-foreach unit 1 2
-  let ref_mv = min(ref_mv, (track_tail - @n.xref.xtail{$unit}.nsg13_lv_nmos[vdss]) * 1e3)
-end
-let ref_cas_mv = min(ref_cas_mv, (v(vdd) - track_tail - @n.xref.xtrack.nsg13_lv_nmos[vdss]) * 1e3)
+let ped_mv = (ped_tail - @n.xref.xped.nsg13_lv_nmos[vdss]) * 1e3
+let ped_cas_mv = (pdiode - ped_tail - @n.xref.xpcas.nsg13_lv_nmos[vdss]) * 1e3
 let rundown_margin_mv = min(min(min(sink_mv, sink_cas_mv), min(ref_mv, ref_cas_mv)), min(ped_mv, ped_cas_mv))
 echo "sink_margin_mv = $&sink_mv"
 echo "sink_cascode_margin_mv = $&sink_cas_mv"

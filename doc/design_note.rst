@@ -55,22 +55,37 @@ reaches the pedestal. The pedestal sigma over 20 seeds is 0.89 to 0.90 LSB at th
 Run-down sink headroom
 ----------------------
 
-With the hold node at vth = 0.30 V the sink's unit and cascode share about 0.297 V, and each must
+With the hold node at vth = 0.30 V the sink's unit and cascode share about 0.298 V, and each must
 stay 20 mV above its Vdsat at every corner (rundown_margin). In weak inversion the kit's Vdsat is
-about 4 kT/q, 0.10 V at 0 C and 0.12 to 0.13 V at 70 C, so at 70 C the units' Vds has a window
-of less than 10 mV, and it must follow kT/q. The units (12.8u/8u, W/L 1.6) and cascodes
-(12u/4u) are therefore all in weak inversion, and the cascode gate is built from a level that
-tracks the units' Vdsat. A wide device (xtrack, 216u/6u) sits on two units with its gate about
-55 mV above the mirror gate, so its source is kT/q times the log of the W/L ratio plus that drop
-over n. A diode-connected copy of the run-down cascode on that node gives vbc_rd, which puts every
-cascode's source at the same level. Both take their current from xtrack's own 200 nA through a
-PMOS mirror. A feed from the pedestal mirror left a state without current, and the operating
-point of the pedestal deck at ss_0c found it.
+about 4 kT/q, 0.10 V at 0 C and 0.125 V at 70 C, so at 70 C the tail node between the two has a
+window of about 8 mV. The units (22.4u/14u, W/L 1.6) and the cascodes (6u/4u) are in weak
+inversion, and rather than aim a bias at that window we hold the tail in it with an amplifier on
+the cascode gate. The target is vth/2, where the unit's and the cascode's margins come out equal
+for any threshold, and a divider of two 1.8 Mohm rppd resistors from vth makes it (vbc_rd). The
+divider takes 82 nA of the pedestal current that would otherwise flow into the vth pin.
 
-The reference's cascodes no longer drain into the mirror gate, whose Vgs is only 0.06 V at
-ff_70c. They drain into ref_top, and an NMOS follower takes vbn_rd a Vgs below it. The loop node
-carries 0.6 pF behind 200 kohm, which holds the overshoot on a 5% step of iref to 8 to 11%. The
-least margins over the sink and the reference's stacks, on the schematic, are listed below.
+Each amplifier is a PMOS pair in weak inversion on about 0.1 uA with an NMOS mirror load, biased
+from a unit-length NMOS on vbn_rd. The one in achrun_rundown compares tail with vbc_rd and drives
+the two cascode gates. Its gain of about 35 also keeps tail within 0.3 mV while the hold node runs
+from 0.8 to 0.3 V, so the cascode no longer passes the hold voltage on to the units. A second
+amplifier in achrun_ref holds the reference's ref_tail at vbc_rd in the same way, so the
+reference units work at the sink units' Vds, and its output also biases the pedestal copy's
+cascode. Both amplifiers hold their tail about 3 mV below vbc_rd, and the divider is made 1%
+uneven so that the two margins come out even at 70 C. Note that the sink amplifier's 0.13 uA
+returns through the sink's vss, so the droop bench's i_sink and c_hold_pf, which take the sink
+current from that pin, read high by that much.
+
+The reference's cascodes drain into ref_top, and an NMOS follower (1u/10u at 0.5 to 0.6 uA) takes
+vbn_rd a Vgs below it, because the units' own Vgs (44 mV at ff_70c) cannot hold the cascodes
+above their Vdsat. Under 8 pF of unit gates the follower's pole would ring the loop, so a 1.5 pF
+MIM capacitor from ref_top to vbn_rd carries ref_top's movement onto the gate line in about the
+ratio the follower has at DC, and the loop closes on the units' gm as it would for a
+diode-connected stack. A 5% step of iref overshoots by 2 to 4%.
+
+The pedestal copy is a single unit with its cascode, and the PMOS mirror makes the 1 uA pedestal
+from five output units against one diode unit. This saves the 0.8 uA that the follower and the
+amplifiers draw. The least margins over the sink and the reference's stacks, on the schematic
+(rundown_margin), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -82,34 +97,64 @@ least margins over the sink and the reference's stacks, on the schematic, are li
      - reference cascodes
      - pedestal copy
    * - tt
-     - 26.1 mV
-     - 52.1 mV
-     - 26.1 mV
-     - 293 mV
-     - 31.0 mV
+     - 37.6 mV
+     - 38.8 mV
+     - 37.7 mV
+     - 241 mV
+     - 41.9 mV
    * - ss_0c
-     - 27.2 mV
-     - 69.0 mV
-     - 28.5 mV
-     - 436 mV
-     - 28.4 mV
+     - 46.9 mV
+     - 47.5 mV
+     - 47.1 mV
+     - 340 mV
+     - 46.1 mV
    * - ss_70c
-     - 23.1 mV
-     - 24.3 mV
-     - 23.4 mV
-     - 296 mV
-     - 24.3 mV
-   * - ff_70c
-     - 24.7 mV
+     - 22.6 mV
+     - 22.6 mV
+     - 22.8 mV
+     - 232 mV
      - 24.1 mV
-     - 22.1 mV
-     - 98 mV
-     - 33.3 mV
+   * - ff_70c
+     - 22.7 mV
+     - 24.1 mV
+     - 22.8 mV
+     - 84 mV
+     - 33.7 mV
 
-The price is the weak-inversion units' output slope. A DC sweep of the hold node from 0.3 to
-0.8 V in the same deck moves the sink current by 0.5 to 0.8%, against 0.3 to 0.5% with the
-earlier 2u/25u units. The sink current's sigma over 20 samples at tt is 0.9% (0.7% before), and
-the reference draws about 1.5 uA more.
+The table below sets the design against the one it replaced (2u/25u units, self-biased through
+an 80 kohm resistor). The sink current's change is a DC sweep of the hold node from 0.3 to 0.8 V
+in the rundown_margin deck, as (I(0.8 V) - I(0.3 V)) / I(0.3 V). Settling is the last time after
+a 1 us ramp of vdd and iref from zero that vbn_rd or vbc_rd is more than 1 mV, or the sink current
+more than 2%, from its operating point, in the same deck. The cascode gates themselves are
+within 1 mV by 4 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corners
+     - now
+     - before
+   * - sink current change, 0.3 to 0.8 V
+     - tt, ss_0c, ss_70c, ff_70c
+     - 0.021, 0.010, 0.015, 0.087%
+     - 0.38, 0.28, 0.40, 0.50%
+   * - sink current sigma, 20 samples
+     - tt
+     - 0.60%
+     - 0.69%
+   * - supply current of the rundown_margin deck
+     - tt
+     - 3.054 uA
+     - 2.997 uA
+   * - settling after the supply ramp
+     - tt, ss_0c, ss_70c, ff_70c
+     - 3.2, 3.6, 3.5, 2.5 us
+     - 2.4, 2.4, 2.7, 2.6 us
+   * - gate area, achrun_ref and achrun_rundown
+     -
+     - 3670 um2 and 1020 um2 MIM
+     - 1050 um2
 
 The CSA's cascode headroom
 --------------------------
@@ -266,8 +311,8 @@ Switch leakage hot
 
 Cascode headroom slow and cold
    The cascode gates of the CSA come from replicas of the cascodes on resistor drops, and that
-   of the run-down sink from a level that follows kT/q (Run-down sink headroom), so the headroom
-   holds from ss_0c to ff_70c. The fold sink's gate is filtered by 1 Mohm on a 40 pF MOS capacitor,
+   of the run-down sink from an amplifier that holds its tail at vth/2 (Run-down sink headroom),
+   so the headroom holds from ss_0c to ff_70c. The fold sink's gate is filtered by 1 Mohm on a 40 pF MOS capacitor,
    because a 16 times mirror of a noisy diode otherwise dominates the noise.
 
 Converter
