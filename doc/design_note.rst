@@ -52,6 +52,110 @@ amplifier's first stage through a degenerated NMOS (0.35 uA, 300 kohm). Its own 
 reaches the pedestal. The pedestal sigma over 20 seeds is 0.89 to 0.90 LSB at the slow corners
 (pedestal), and 0.93 to 0.94 LSB over 200 seeds (doc/corners.rst).
 
+Run-down sink headroom
+----------------------
+
+With the hold node at vth = 0.30 V the sink's unit and cascode share about 0.298 V, and each must
+stay 20 mV above its Vdsat at every corner (rundown_margin). In weak inversion the kit's Vdsat is
+about 4 kT/q, 0.10 V at 0 C and 0.125 V at 70 C, so at 70 C the tail node between the two has a
+window of about 8 mV. The units (22.4u/14u, W/L 1.6) and the cascodes (6u/4u) are in weak
+inversion, and rather than aim a bias at that window we hold the tail in it with an amplifier on
+the cascode gate. The target is vth/2, where the unit's and the cascode's margins come out equal
+for any threshold, and a divider of two 1.8 Mohm rppd resistors from vth makes it (vbc_rd). The
+divider takes 82 nA of the pedestal current that would otherwise flow into the vth pin.
+
+Each amplifier is a PMOS pair in weak inversion on about 0.1 uA with an NMOS mirror load, biased
+from a unit-length NMOS on vbn_rd. The one in achrun_rundown compares tail with vbc_rd and drives
+the two cascode gates. Its gain of about 35 also keeps tail within 0.3 mV while the hold node runs
+from 0.8 to 0.3 V, so the cascode no longer passes the hold voltage on to the units. A second
+amplifier in achrun_ref holds the reference's ref_tail at vbc_rd in the same way, so the
+reference units work at the sink units' Vds, and its output also biases the pedestal copy's
+cascode. Both amplifiers hold their tail about 3 mV below vbc_rd, and the divider is made 1%
+uneven so that the two margins come out even at 70 C. Note that the sink amplifier's 0.13 uA
+returns through the sink's vss, so the droop bench's i_sink and c_hold_pf, which take the sink
+current from that pin, read high by that much.
+
+The reference's cascodes drain into ref_top, and an NMOS follower (1u/10u at 0.5 to 0.6 uA) takes
+vbn_rd a Vgs below it, because the units' own Vgs (44 mV at ff_70c) cannot hold the cascodes
+above their Vdsat. Under 8 pF of unit gates the follower's pole would ring the loop, so a 1.5 pF
+MIM capacitor from ref_top to vbn_rd carries ref_top's movement onto the gate line in about the
+ratio the follower has at DC, and the loop closes on the units' gm as it would for a
+diode-connected stack. A 5% step of iref overshoots by 2 to 4%.
+
+The pedestal copy is a single unit with its cascode, and the PMOS mirror makes the 1 uA pedestal
+from five output units against one diode unit. This saves the 0.8 uA that the follower and the
+amplifiers draw. The least margins over the sink and the reference's stacks, on the schematic
+(rundown_margin), are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sink unit
+     - sink cascode
+     - reference units
+     - reference cascodes
+     - pedestal copy
+   * - tt
+     - 37.6 mV
+     - 38.8 mV
+     - 37.7 mV
+     - 241 mV
+     - 41.9 mV
+   * - ss_0c
+     - 46.9 mV
+     - 47.5 mV
+     - 47.1 mV
+     - 340 mV
+     - 46.1 mV
+   * - ss_70c
+     - 22.6 mV
+     - 22.6 mV
+     - 22.8 mV
+     - 232 mV
+     - 24.1 mV
+   * - ff_70c
+     - 22.7 mV
+     - 24.1 mV
+     - 22.8 mV
+     - 84 mV
+     - 33.7 mV
+
+The table below sets the design against the one it replaced (2u/25u units, self-biased through
+an 80 kohm resistor). The sink current's change is a DC sweep of the hold node from 0.3 to 0.8 V
+in the rundown_margin deck, as (I(0.8 V) - I(0.3 V)) / I(0.3 V). Settling is the last time after
+a 1 us ramp of vdd and iref from zero that vbn_rd or vbc_rd is more than 1 mV, or the sink current
+more than 2%, from its operating point, in the same deck. The cascode gates themselves are
+within 1 mV by 4 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corners
+     - now
+     - before
+   * - sink current change, 0.3 to 0.8 V
+     - tt, ss_0c, ss_70c, ff_70c
+     - 0.021, 0.010, 0.015, 0.087%
+     - 0.38, 0.28, 0.40, 0.50%
+   * - sink current sigma, 20 samples
+     - tt
+     - 0.60%
+     - 0.69%
+   * - supply current of the rundown_margin deck
+     - tt
+     - 3.054 uA
+     - 2.997 uA
+   * - settling after the supply ramp
+     - tt, ss_0c, ss_70c, ff_70c
+     - 3.2, 3.6, 3.5, 2.5 us
+     - 2.4, 2.4, 2.7, 2.6 us
+   * - gate area, achrun_ref and achrun_rundown
+     -
+     - 3670 um2 and 1020 um2 MIM
+     - 1050 um2
+
 The CSA's cascode headroom
 --------------------------
 
@@ -206,9 +310,9 @@ Switch leakage hot
    without dummies (droop).
 
 Cascode headroom slow and cold
-   The cascode gates of the CSA come from replicas of the cascodes on resistor drops, and those
-   of the run-down sink from diodes that track the devices' thresholds, so the headroom holds
-   from ss_0c to ff_70c. The fold sink's gate is filtered by 1 Mohm on a 40 pF MOS capacitor,
+   The cascode gates of the CSA come from replicas of the cascodes on resistor drops, and that
+   of the run-down sink from an amplifier that holds its tail at vth/2 (Run-down sink headroom),
+   so the headroom holds from ss_0c to ff_70c. The fold sink's gate is filtered by 1 Mohm on a 40 pF MOS capacitor,
    because a 16 times mirror of a noisy diode otherwise dominates the noise.
 
 Converter
