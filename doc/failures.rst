@@ -322,3 +322,48 @@ Tail at ss, 1.32 V, 0 C
    because the feedback would need redrawing: -0.95 LSB, the same as the schematic core as it
    is, which misses by more than the extracted core because C1 was tuned on the extraction. None
    came within 0.5 LSB, so nothing was kept and the case stays in signoff/pending.
+
+Review of the built channel
+---------------------------
+
+These come from block runs at one corner while mending the review's cases V1 to V5 and A1 to A4,
+on the extracted core unless a note says otherwise.
+
+Filter capacitor leaking at the fast hot corner
+   The first filter on the CSA's load mirror gate (1 Mohm with an NMOS capacitor to vss) leaked
+   173 nA through the capacitor's gate at ff_70c, which pulled the load's gate away and put the
+   ENC at 957 e. The capacitor is a PMOS to vdd (about 16 pF), whose gate sits near its source.
+   For the same reason the fold sink's filter resistor xrb1 was not made longer: xcb1's own gate
+   leakage through it already lowers vbn by 7 mV at tt and 26 mV at ff_70c, so its capacitor was
+   doubled instead.
+
+Replica off its ratio in the clipped ramp
+   After 100 fC the shaper output sat 2.9 mV low at tt and 6.4 mV low at ff_70c 20 us later
+   (overrange_recovery). The replica pair ran at half the reset pair's current density, so it
+   split its tail more steeply, and C1 had been tuned to the ratio of 6.15 that this gives on a
+   16 fC tail. In the clipped ramp both pairs are fully switched and the ratio falls to the tail
+   ratio, about 2% under C1/Cf. The common gate of the fold also sat on vref_csa, which left the
+   replica's drain 177 mV below the reset pair's at ff_70c and 158 mV above it at ss_0c, and the
+   pair's split moves about 9% of its tail per volt of drain. The replica pair is now six units of
+   the reset pair's W/L, the common gate has its own diode stack that keeps the drain within
+   30 mV of the CSA input, and the ratio is set by the replica tail's width.
+
+Run-down stack below saturation
+   The reference's cascodes sat 60 mV below their Vdsat at ff_70c and the sink units 12 to 24 mV
+   above it, with the hold node at 0.30 V (rundown_margin, schematic). With the hold node there the
+   stack has 0.296 V, and at 70 C a unit's and a cascode's Vdsat add to about 0.25 V even in weak
+   inversion. A longer xrcas only took margin from the reference cascode (attempt 1, -30 mV at
+   best), weak-inversion units lowered the mirror gate under the cascode's drain (attempt 2,
+   -66 mV), and a wide-swing bias on short units met the row but let the sink current move 0.5 to
+   0.8% over the run-down (attempt 3). The sink's tail is now held at vth/2 by an amplifier on the
+   cascode gate, with a second one for the reference (attempt 4): 22.6 mV at the worst corner, and
+   the sink current moves under 0.1% over the run-down. The four patches and runs are in
+   doc/attempts and doc/record/attempts.
+
+Model agreement passing broken models
+   model_agreement compared only the 8 fC code, within 3 LSB, and passed with the curvature term
+   times five, the comparator delay left out, or the comparator offset's or start step's sign
+   flipped. The model bench now also reads the channel's own run-down at 8 fC, where the hold
+   node stands as the sink starts and as the comparator falls, and the count between, each
+   against the model's (model_start_level, model_fall_level, model_count). Each break fails one
+   of them at three or four corners (doc/record/model_breaks.md).
