@@ -26,7 +26,7 @@ xp2 vbp vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=2 ; two units
 xp3 ib_csa vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=10 ; 10 units, 5 uA
 xp4 ib_shp vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=4 ; 4 units, 2 uA
 xp5 ib_cmp vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=4 ; 4 units, 2 uA
-xp6 ib_fb vbp vdd vdd sg13_lv_pmos w=1u l=40u ng=1 m=1 ; five units in length, 100 nA with high ro
+xp6 ib_fb vbp vdd vdd sg13_lv_pmos w=1u l=160u ng=1 m=1 ; twenty units in length, 25 nA with high ro
 xcw1 ib_csa vss cparasitic c=15f ; 150 um to the CSA
 xcw2 ib_fb vss cparasitic c=15f ; 150 um to the feedback
 xcw3 ib_shp vss cparasitic c=25f ; 250 um to the shaper

@@ -20,7 +20,7 @@ xrpf vbp vbpf vss rppd w=0.5e-6 l=96e-6 b=19                     ; 1 Mohm
 xcpf vdd vbpf vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=16           ; PMOS cap to vdd, about 16 pF; an NMOS cap leaks 170 nA at ff_70c
 
 xmb6 vbpc vbn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1            ; 1 uA out of the PMOS cascode diode
-xrp vdd vpr vss rppd w=0.5u l=62u b=9                              ; 320 kohm
+xrp vdd vpr vss rppd w=0.5u l=62u b=5                              ; 192 kohm, leaves xm4 headroom near the top of the swing
 xmb7 vbpc vbpc vpr vdd sg13_lv_pmos w=1u l=1u ng=1 m=1            ; xm4 at a quarter of its width and current
 
 * signal path

@@ -11,23 +11,19 @@ xmb6 vbhp vbh vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1            ; 2 nA
 xmb7 vbhp vbhp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1             ; 2 nA diode for the holder tail
 
 * CR-RC network, tau = R1 C1 = R2 C2
-xc1 in pz cap_cmim w=16.52u l=16.52u m=4                          ; C1 1.6 pF, six times the reset replica's effective Cf, set by simulation
-* R1 521 kohm, drawn as 15 straight segments of 34.7 kohm in series
-xr1_1 pz r1_1 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_2 r1_1 r1_2 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_3 r1_2 r1_3 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_4 r1_3 r1_4 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_5 r1_4 r1_5 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_6 r1_5 r1_6 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_7 r1_6 r1_7 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_8 r1_7 r1_8 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_9 r1_8 r1_9 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_10 r1_9 r1_10 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_11 r1_10 r1_11 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_12 r1_11 r1_12 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_13 r1_12 r1_13 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_14 r1_13 r1_14 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_15 r1_14 refb vss rppd w=0.5e-6 l=67.26e-6 b=0
+xc1 in pz cap_cmim w=16.52u l=16.52u m=6                          ; C1 2.4 pF, 9.3 times the reset replica's effective Cf, set by simulation
+* R1 343 kohm, drawn as 11 straight segments of 31.2 kohm in series
+xr1_1 pz r1_1 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_2 r1_1 r1_2 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_3 r1_2 r1_3 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_4 r1_3 r1_4 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_5 r1_4 r1_5 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_6 r1_5 r1_6 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_7 r1_6 r1_7 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_8 r1_7 r1_8 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_9 r1_8 r1_9 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_10 r1_9 r1_10 vss rppd w=0.5e-6 l=61.12e-6 b=0
+xr1_11 r1_10 refb vss rppd w=0.5e-6 l=61.12e-6 b=0
 xc2 fb fbk cap_cmim w=25.8u l=25.8u                              ; C2 1 pF
 * R2 0.85 Mohm, drawn as 22 straight segments of 38.5 kohm in series
 xr2_1 fb r2_1 vss rppd w=0.5e-6 l=74.64e-6 b=0

@@ -21,7 +21,7 @@ reset. The reset's tail of about 2 nA gives a large-signal decay time of 11 us a
 tau_f_us) and takes the strip's 0.2 nA with a shift of the baseline of about 5 mV
 (csa_shift_mv).
 
-The shaper is a non-inverting CR-RC stage: C1 (1.6 pF) and R1 (521 kohm) at the amplifier's
+The shaper is a non-inverting CR-RC stage: C1 (2.4 pF) and R1 (343 kohm) at the amplifier's
 non-inverting input, R2 (0.85 Mohm) parallel C2 (1 pF) in its feedback and R3 (38 kohm) from the
 inverting input, so G = 1 + R2/R3 = 23. A step V at the CSA gives V e^-x (1 + (G-1) x) with x =
 t over the shaping time, which peaks at x = (G-2)/(G-1). The peak at the hold node comes about
@@ -72,30 +72,48 @@ Pole-zero network and event spacing
 The CSA's reset decay is not an exponential at large signals, because the Krummenacher pair
 saturates, so a passive pole-zero resistor cannot cancel it. As in ASTRA (A novel fully depleted
 monolithic active CMOS microstrip sensor, section 5.2), a replica of the reset current drives the
-shaper's input node pz, between C1 and R1. A replica pair on six times the reset's tail copies
-the fast part, and a copy of the leakage source, six times xmk4 on the same slow gate, copies the
-slow part. C1 is six times the replica's effective Cf, set by simulation on the extracted core.
+shaper's input node pz, between C1 and R1. A replica pair on 9.3 times the reset's tail copies
+the fast part, and a copy of the leakage source, 9.3 times xmk4 on the same slow gate, copies
+the slow part. C1 is 9.3 times the replica's effective Cf, set by simulation on the extracted
+core.
 
 The replica pair's drain cannot sit on pz, which is about 0.35 V while the pair's tail sits at
-0.2 to 0.42 V, so xmr1 drains into a PMOS common-gate stage (xmr8 sources 1.2 to 1.6 times the
+0.2 to 0.42 V, so xmr1 drains into a PMOS common-gate stage (xmr8 sources 0.9 to 1.06 times the
 replica tail into the fold node, xmr9 passes what xmr1 leaves to pz). A common-gate stage has no
 gain error, where a mirror of nA currents cannot be both fast and matched. The fold's standing
 current is taken out of pz again by an NMOS sink whose diode is fed through copies of the fold's
 own devices, so that the sink and the source see the same drain voltages.
 
+Every current that enters pz is noise in parallel with the signal current through C1, so the
+replica's and the fold's shares fall as the ratio and C1 grow, and R1's share falls with C1 at
+a fixed R1 C1. C1 cannot grow much past 2.4 pF, though. Above the shaping band R1 is the CSA's
+main load, and with C1 = 3.2 pF and R1 = 257 kohm the loop gain at 1 MHz with a 20 pF strip
+fell to 4.9 dB at ff_70c (csa_loop, extracted core), under the 6 dB of its row. At 2.4 pF it is
+6.3 dB. The fold carries about the replica's tail rather than 1.6 times it, because its source
+and sink are the largest share of the pz noise. xmr9 still passes 10 to 18 nA at rest, and by
+the pair's split only an excursion of the CSA output about 100 mV below its baseline would turn
+it off at ff_70c.
+
+The common-gate bias sets fr 18 to 54 mV below in during an over-range ramp (xmc2 is half as
+wide as xmr9 at about twice its current). When xmr1 stops in an over-range event xmr9 takes the whole fold current and
+fr rises, and xmr8 must then stay saturated at ss_70c, where in sits only 0.36 V below vdd.
+Moving fr from about in to 13 to 30 mV below it took the over-range figure down by 0.22 LSB at
+ss_70c and by 0.1 LSB at ss_0c (overrange_recovery, schematic), so the two slow corners came
+0.11 LSB closer.
+
 The cancellation rests on the ratio of the replica's tail to the reset's tail. Both are drawn
-from one unit, 1u/128u (the reset's tail four units, 512 um2, the replica's 24 units), in one
+from one unit, 1u/128u (the reset's tail four units, 512 um2, the replica's 36 units), in one
 common-centroid array with the diode that feeds them. The unit is long and narrow on purpose: a
 wide unit sits at a Vgs of a few tens of mV at these currents, where the diode is no longer
 saturated. Over 20 mismatch samples at ss_0c and ss_70c the tail of a 16 fC event at the hold
-instant of an event 10 us later lies between -0.16 and 1.16 LSB (tail), and without mismatch it
-is 0.42 and 0.69 LSB there (a copy of the tail deck run to 40 us). Most of that is the shaper's
-own tail: the x e^-x term of a CR-RC stage with
-G = 23 still holds about 0.3% of the peak at 11 us when the R C product is 20% long. The
+instant of an event 10 us later lies between -0.15 and 1.13 LSB (tail, extracted core), with a
+mean of 0.52 and 0.55 LSB at the two corners. Most of that is the shaper's own tail: the
+x e^-x term of a CR-RC stage with G = 23 still holds about 0.3% of the peak at 11 us when the
+R C product is 20% long. The
 10 us row therefore stays unmet after three recorded attempts (doc/failures.rst and
 signoff/pending), and the channel's minimum event spacing is 20 us, at which every sample lies
-within 0.5 LSB at ss_0c and ss_70c (event_spacing_mismatch_20us). At tt the tail 10 us after
-16 fC is near zero, and the whole channel reads the tail at the next hold instant within 0.5 LSB
+within 0.5 LSB at ss_0c and ss_70c (-0.28 to 0.38 LSB, event_spacing_mismatch_20us). At tt the
+tail is 0.20 LSB 10 us after 16 fC and 0.01 LSB 20 us after it, and the whole channel reads the tail at the next hold instant within 0.5 LSB
 (spacing, event_spacing).
 
 An over-range event of 100 fC reads 255 with ovf set, and the logic converts every later event.
@@ -109,11 +127,22 @@ whole channel at ff_70c reads 8 fC events 20 and 30 us after 100 fC two codes lo
 overrange). The datasheet therefore asks for 40 us after an over-range event, and 20 us after
 any other.
 
+The front end alone (overrange_recovery, extracted core) puts the shaper output -0.30 to
+0.34 LSB from its baseline at the hold instant 20 us after 100 fC over the four corners, with
+the replica's tail units at 1.03 um. What is left between ss_70c (0.34 LSB) and ss_0c
+(-0.30 LSB) is mostly the CSA's input. While the output ramps down from the clip, the input
+moves with it by 1/A, and at ss_70c the output sits so near vdd that the load cascode nears
+its triode edge and A falls to about 900, against 1500 at ss_0c (the input's movement against
+the output's in the same runs). By our estimate the input's 11 pF then takes about 5% of the
+reset current that Cf would have carried at ss_70c, and 3% at ss_0c. The load
+source's drop is 192 kohm times 1 uA (xrp, once 320 kohm), which gives the load cascode some of
+that room back.
+
 The drawn core
 --------------
 
-The core is one column in signal order: the CSA (171 x 76 um) with its input device along the
-edge that faces the input pad, the feedback (145 x 171 um), and the shaper (193 x 236 um) with
+The core is one column in signal order: the CSA (171 x 149 um) with its input device along the
+edge that faces the input pad, the feedback (145 x 190 um), and the shaper (193 x 236 um) with
 its capacitors along the far side. No top level is drawn, so the wires between the blocks keep
 their estimated loads in cells/achrun_channel.spice and the benches' front end (20 fF on the
 input and on pz, 10 fF on the CSA output, 20 fF on the shaper output).
@@ -141,13 +170,14 @@ Each script in layout/ places the kit's generators by coordinates and wires them
    * - CSA cascode replicas
      - xmb5 beside xm3's fingers and xmb7 beside xm4's, same orientation, dummies at the ends
    * - reset tail and replica tail
-     - one column of 34 rows of 1u/128u, mirror-symmetric: xmt's four and the diode's four
-       units spread among the replica's 24, dummies at both ends
+     - one column of 46 rows of 1u/128u, mirror-symmetric: xmt's four and the diode's four
+       units spread among the replica's 36, dummies at both ends
    * - Krummenacher pair and replica pair
-     - one column: the replica's 12 + 12 units in the order 2 1 1 2 ... mirrored about the main
-       pair xmk1, xmk2 at the centre, dummies at both ends
+     - one column: the replica's 9 + 9 units about the main pair xmk1, xmk2 at the centre, the
+       two halves ordered so that each device's centroid falls on the main pair, dummies at both
+       ends
    * - leakage sources
-     - xmk3 and xmk4 at the centre of xmr4's six units, dummies at the ends
+     - xmk3 and xmk4 among xmr4's nine units (five below, four above), dummies at the ends
    * - fold devices
      - xmf2, xmf3, xmf5 and the ten units of xmr8 in one column centred on its middle row; xmf6
        at the centre of xmr6's ten units
@@ -220,8 +250,8 @@ Departures from the plan
 
 G is 23 rather than 19, because the CSA loses part of its charge gain and the amplifier's
 bandwidth more. vref_csa is 0.39 to 0.51 V rather than 0.35 V, for the fold sink and cascode
-hot. The pole-zero replica is six times the reset rather than twelve, with C1 of 1.6 pF, so that
-its tail units can be large. The minimum event spacing is 20 us. achrun_feedback has a port pz,
+hot. The pole-zero replica is 9.3 times the reset rather than twelve, with C1 of 2.4 pF, so that
+its tail units can be large and R1 leaves the CSA enough loop gain. The minimum event spacing is 20 us. achrun_feedback has a port pz,
 which carries the replica's current to the shaper, and achrun_shaper has pz and a port fb, the
 end of R2 and C2, which the channel ties to out; the pair is the shaper's loop break for
 shaper_loop, because a bench cannot open a loop inside a cell. The reference buffer is part of
@@ -248,9 +278,44 @@ in track mode at the hold node, divided by the charge gain at the peak from a 4 
 the same corner (enc). The noise runs from its own operating point, guided by nodesets on the
 front end's slow nodes, and the run is void when the transient's baselines differ from it by
 more than 1 mV. The strip's diode and every rppd resistor contribute thermal or shot noise there.
-The input device gives the largest share; the pole-zero replica's fold and sink add shot noise
-into pz, which the ratio of six divides less than the earlier twelve did, so the ENC rose from
-about 530 e to 612 e at tt, and it is 591 to 674 e over the corners.
+The ENC is 489, 465, 531 and 548 e at tt, ss_0c, ss_70c and ff_70c (enc, extracted core). The
+enc_breakdown bench splits it by block and device, as root-sum-square shares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - share (e)
+     - ss_70c
+     - ff_70c
+   * - CSA input device xm1
+     - 301
+     - 336
+   * - CSA fold sink xm2
+     - 176
+     - 189
+   * - reset (xmk4 175 and 188, xmt 110 and 119)
+     - 226
+     - 241
+   * - R1
+     - 154
+     - 140
+   * - shaper amplifier
+     - 148
+     - 122
+   * - fold source (xmr8 and its reference)
+     - 85
+     - 85
+   * - fold sink (xmr6 and its reference)
+     - 71
+     - 72
+   * - replica (pair, tail, xmr4, xmr7, xmr9)
+     - 76
+     - 81
+
+Every current into pz adds as parallel noise against the signal current through C1, so these
+shares fall as the ratio and C1 grow (Pole-zero network and event spacing). The reset's share
+is that of its own current and does not depend on the replica.
 
 Error model
 -----------

@@ -270,6 +270,29 @@ Over-range recovery at ff_70c
    (make recovery).
    The design was not changed; the datasheet asks for 40 us after an over-range event.
 
+CSA loop gain against a larger C1
+   To bring the ENC under 550 e the replica ratio was doubled to 12.4, with C1 at 3.2 pF and R1
+   halved to 257 kohm. The ENC fell from 580 to 550 e at ff_70c, but the CSA's loop gain at
+   1 MHz with 20 pF fell from 7.9 to 4.9 dB at ff_70c and to 6.25 dB at tt (csa_loop, extracted
+   core), where its row asks for 6 dB. Above the CR corner R1 is the CSA's main load, so that
+   gain follows R1 rather than C1. The ratio is now 9.3 with C1 at 2.4 pF and R1 at 343 kohm,
+   which leaves 6.3 dB at ff_70c. The last 10 e came from the fold: its standing current was cut
+   from 1.6 times the replica tail to about the tail (8 e at ff_70c, schematic), and the filters
+   on its reference lines grew from 4.7 to 7 pF (1 e).
+
+Over-range figure apart at the slow corners
+   With the ratio at 12.4 the front end read 0.70 LSB at ss_70c and -0.20 LSB at ss_0c 20 us
+   after 100 fC (overrange_recovery, extracted core), too far apart for one ratio to bring both
+   within 0.5 LSB. The CSA's input moved 54 uV while the output fell 49 mV at ss_70c, against
+   24 uV for 35 mV at ss_0c, so the input's capacitance took a few percent more of the reset
+   current hot. The output sits near vdd there and the load cascode was close to its triode
+   edge. xrp, which sets the load source's drop, went from 320 to 192 kohm, which took ss_70c to
+   0.58 LSB. Lengthening the NMOS cascode to 2 um (schematic) barely changed the input's
+   movement and was not kept. The common-gate bias first set fr 25 to 42 mV above in, and the
+   two corners read 0.99 LSB apart (extracted core). With fr 18 to 54 mV below in they read
+   0.64 LSB apart, most likely because xmr8 then keeps its headroom at ss_70c when xmr9 takes
+   the whole fold current. The four corners now read -0.30 to 0.34 LSB.
+
 Error model, its bench and the logic
 ------------------------------------
 

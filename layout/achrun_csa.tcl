@@ -348,7 +348,7 @@ cut via3 $fold_x $fold_level
 # Resistors
 set rb1 [resistor xrb1 96.43 20 52.825 46.75 90]
 set rf [resistor xrf 52.41 10 130.815 41.84 90]
-set rp [resistor xrp 62.41 10 135.815 52.52 270]
+set rp [resistor xrp 62.41 6 135.815 52.52 270]
 
 # ib to its resistor end
 lassign $rb1 rb1_x rb1_ib rb1_vbn

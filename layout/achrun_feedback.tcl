@@ -1,4 +1,4 @@
-# achrun_feedback: Cf, Krummenacher reset and its 6x pole-zero replica
+# achrun_feedback: Cf, Krummenacher reset and its 9x pole-zero replica
 source [file join [file dirname [info script]] procs.tcl]
 
 # A .mag left by an earlier run names generated cells that were never saved, so start clean.
@@ -126,19 +126,21 @@ proc column {block device w l y0 pitch level kinds roles} {
     return $y
 }
 
-# Tail array: xmf4, xmt and xmtr, 1u/128u units, mirror symmetric about its centre
+# Tail array: xmf4, xmt and xmtr, 1u/128u units, mirror symmetric about its centre. It grows
+# downwards from its top row, so the rest of the block keeps its place.
 set tail(x) 70.0
+set tail(bottom) -22.4
 set tail(left) [expr {$tail(x) - 64}]
 set tail(right) [expr {$tail(x) + 64}]
 set tail(ib3) [expr {$tail(left) - 1.0}]
 set tail(tail) [expr {$tail(left) - 2.0}]
 set tail(tailr) [expr {$tail(left) - 3.0}]
-set half {R T R R R D R R R T R R R D R R}
-column tail sg13_lv_nmos 1 128 4.0 2.0 2 [concat X [lreverse $half] $half X] [list \
+set half {R R R R T R R R R R D R R R R T R R R R R D}
+column tail sg13_lv_nmos 1 128 [expr {$tail(bottom) + 2.4}] 2.0 2 [concat X [lreverse $half] $half X] [list \
     X {tail_dummy# dummy} D [list xmf4_# diode $tail(ib3)] \
     T [list xmt_# active $tail(tail)] R [list xmtr_# active $tail(tailr) 1.03]]
-gatebar [expr {$tail(left) + 1.0}] 1 6.0 68.0
-rail p $tail(right) 1.6 73.98
+gatebar [expr {$tail(left) + 1.0}] 1 [expr {$tail(bottom) + 4.4}] 68.0
+rail p $tail(right) $tail(bottom) 73.98
 
 # Pairs: xmk1 and xmk2 at the centre of the replica units, one column
 set pair(x) 33.0
@@ -158,10 +160,13 @@ set pair(filt) [expr {$pair(right) + 3.0}]
 set pair(vref) [expr {$pair(x) - 2.5}]
 set pair(out) [expr {$pair(x) + 2.5}]
 # The column starts low enough that the stubs of xmk1 and xmk2 pass below those of xmk4 and xmk3.
-set half {2 1 1 2 2 1}
+# Nine units a side cannot mirror, so the two halves differ and each side's centroid still falls
+# on the main pair.
+set below {1 2 2 1 2 2 2 1 1}
+set above {1 2 1 2 1 1 1 2 2}
 set y 75.5
 set previous 1.5
-foreach kind [concat X [lreverse $half] A B $half X] {
+foreach kind [concat X [lreverse $below] A B $above X] {
     set height [expr {$kind in {A B} ? 2.0 : 1.5}]
     set y [expr {$y + ($previous + $height) / 2.0}]
     set previous $height
@@ -209,8 +214,8 @@ bar m2 $tail(ib3)
 span m4 [expr {$tail(ib3) - 0.15}] 72.0 [expr {$tail(ib3) + 0.15}] $track(ib3)
 
 # Substrate taps around the tail array and the pairs
-tap p 0.6 1.6 135.68 2.08
-tap p 0.6 1.6 1.08 [expr {$pair(top) + 2.08}]
+tap p 0.6 $tail(bottom) 135.68 [expr {$tail(bottom) + 0.48}]
+tap p 0.6 $tail(bottom) 1.08 [expr {$pair(top) + 2.08}]
 tap p 0.6 73.5 145.0 73.98
 tap p 0.6 [expr {$pair(top) + 1.6}] [expr {$pair(filt) + 1.74}] [expr {$pair(top) + 2.08}]
 
@@ -218,20 +223,20 @@ tap p 0.6 [expr {$pair(top) + 1.6}] [expr {$pair(filt) + 1.74}] [expr {$pair(top
 # Its metal is cut where the drains of xmk4 and xmk3 pass over it.
 set tie [expr {$pair(filt) + 1.5}]
 span psd [expr {$tie - 0.24}] 73.98 [expr {$tie + 0.24}] [expr {$pair(top) + 1.6}]
-tap p [expr {$tie - 0.24}] 73.5 [expr {$tie + 0.24}] 90.5
-tap p [expr {$tie - 0.24}] 94.5 [expr {$tie + 0.24}] [expr {$pair(top) + 2.08}]
+tap p [expr {$tie - 0.24}] 73.5 [expr {$tie + 0.24}] 96.5
+tap p [expr {$tie - 0.24}] 100.5 [expr {$tie + 0.24}] [expr {$pair(top) + 2.08}]
 
 # Leakage sources: xmk4 and xmk3 within xmr4, 2u/8u
 set leak(left) 50.0
 set leak(right) 58.0
 set leak(x) 54.0
 set leak(pz) [expr {$leak(left) - 1.5}]
-column leak sg13_lv_pmos 2 8 79.0 3.0 3 {X R R R K4 K3 R R R X} [list \
+set leak(top) [column leak sg13_lv_pmos 2 8 79.0 3.0 3 {X R R R R R K4 K3 R R R R X} [list \
     X {leak_dummy# dummy} R [list xmr4_# active $leak(pz) 2.06] \
-    K4 [list xmk4 active $pair(in)] K3 [list xmk3 diode $pair(filt)]]
-gatebar [expr {$leak(left) + 1.0}] 2 82.0 103.0
-rail n $leak(right) 77.9 107.1
-rectangle nwell [expr {$leak(left) - 1.0}] 77.4 [expr {$leak(right) + 2.0}] 107.6
+    K4 [list xmk4 active $pair(in)] K3 [list xmk3 diode $pair(filt)]]]
+gatebar [expr {$leak(left) + 1.0}] 2 82.0 [expr {$leak(top) - 3.0}]
+rail n $leak(right) 77.9 [expr {$leak(top) + 1.1}]
+rectangle nwell [expr {$leak(left) - 1.0}] 77.4 [expr {$leak(right) + 2.0}] [expr {$leak(top) + 1.6}]
 set vdd(x) [expr {$leak(right) + 1.44}]
 
 # Fold sink: xmf6 within xmr6, 1u/64u
@@ -256,11 +261,11 @@ set bias(x) 139.0
 set bias(ib) [expr {$bias(left) - 1.0}]
 set bias(ib2) [expr {$bias(left) - 2.0}]
 set bias(vcg) [expr {$bias(left) - 3.0}]
-column bias sg13_lv_nmos 1 8 79.0 2.0 2 {X D D D D D D O C C C D D D D D D X} [list \
+set bias(top) [column bias sg13_lv_nmos 1 8 79.0 2.0 2 {X D D O C C D X} [list \
     X {bias_dummy# dummy} D [list xmf0_# diode $bias(ib)] O [list xmf1 active $bias(ib2)] \
-    C [list xmc3_# active $bias(vcg)]]
-gatebar [expr {$bias(left) + 1.0}] 1 81.0 111.0
-rail p $bias(right) 73.5 114.0
+    C [list xmc3_# active $bias(vcg)]]]
+gatebar [expr {$bias(left) + 1.0}] 1 81.0 [expr {$bias(top) - 2.0}]
+rail p $bias(right) 73.5 [expr {$bias(top) + 1.0}]
 bar m2 $bias(ib)
 
 # PMOS 1u/8u units on ib2: xmf3 and xmf5 at the centre of xmf2 and xmr8, and the common-gate
@@ -281,7 +286,7 @@ gatebar [expr {$fold(left) + 1.0}] 1 [expr {$fold(bottom) + 2.0}] [expr {$fold(b
 rail n $fold(right) [expr {$fold(bottom) - 0.5}] [expr {$fold(top) + 0.6}]
 set vdd(y) [expr {$fold(top) + 2.0}]
 
-# PMOS 1u/4u units: xmr9, xmr9d and the two of xmc2 side by side between the xmr7 diodes
+# PMOS units 4 um long: xmr9, xmr9d and the half-width xmc2 side by side between the xmr7 diodes
 set cascode(left) [expr {$pair(vref) - 2.0}]
 set cascode(right) [expr {$pair(vref) + 2.0}]
 set cascode(dump) [expr {$cascode(left) - 1.0}]
@@ -290,7 +295,7 @@ set cascode(ib4) [expr {$cascode(left) - 3.0}]
 set cascode(vcg) [expr {$pair(vref) + 1.0}]
 set cascode(bottom) [expr {$fold(bottom) + 1.0}]
 set row 0
-foreach kind {X D D D C E B B D D D X} {
+foreach kind {X D D D D C E B D D D D D X} {
     set y [expr {$cascode(bottom) + 2.0 * $row}]
     set end [expr {$cascode(left) - 0.1}]
     set out [expr {$cascode(right) + 0.1}]
@@ -310,9 +315,9 @@ foreach kind {X D D D C E B B D D D X} {
             gatevia $cascode(vcg) $y 1
         }
         B {
-            unit xmc2_$row sg13_lv_pmos 1 4 $pair(vref) $y diode
+            unit xmc2 sg13_lv_pmos 0.5 4 $pair(vref) $y diode
             stub $out $y $fold(vca) 2
-            gatevia $cascode(vcg) $y 1
+            gatevia $cascode(vcg) $y 0.5
         }
     }
     incr row
@@ -320,10 +325,11 @@ foreach kind {X D D D C E B B D D D X} {
 
 # The rail is cut where xmr9, xmr9d and xmc2 take their sources out to the right, and a
 # metal2 jumper joins its two halves.
-set low [expr {$cascode(bottom) + 6.6}]
+set low [expr {$cascode(bottom) + 8.6}]
 set high [expr {$cascode(bottom) + 15.4}]
+set cascode(top) [expr {$cascode(bottom) + 2.0 * ($row - 1)}]
 rail n $cascode(right) [expr {$cascode(bottom) - 0.7}] $low
-rail n $cascode(right) $high [expr {$cascode(bottom) + 22.7}]
+rail n $cascode(right) $high [expr {$cascode(top) + 0.7}]
 span nsd [expr {$cascode(right) + 1.2}] $low [expr {$cascode(right) + 1.68}] $high
 set jumper [expr {$cascode(right) + 0.72}]
 vias $jumper [expr {$low - 0.4}] 1 2
@@ -333,9 +339,9 @@ rectangle nwell [expr {$cascode(left) - 0.8}] [expr {$fold(bottom) - 1.0}] \
     [expr {$fold(right) + 2.2}] [expr {$fold(top) + 1.0}]
 
 # vdd: rails of the PMOS joined by a metal1 strip above them
-span m1 [expr {$cascode(right) + 0.24}] [expr {$cascode(bottom) + 22.7}] [expr {$cascode(right) + 1.68}] $vdd(y)
+span m1 [expr {$cascode(right) + 0.24}] [expr {$cascode(top) + 0.7}] [expr {$cascode(right) + 1.68}] $vdd(y)
 span m1 [expr {$fold(right) + 0.24}] [expr {$fold(top) + 0.6}] [expr {$fold(right) + 1.68}] $vdd(y)
-span m1 [expr {$leak(right) + 1.2}] 107.1 [expr {$leak(right) + 1.68}] [expr {$vdd(y) + 0.5}]
+span m1 [expr {$leak(right) + 1.2}] [expr {$leak(top) + 1.1}] [expr {$leak(right) + 1.68}] [expr {$vdd(y) + 0.5}]
 span m1 [expr {$cascode(right) + 0.24}] $vdd(y) [expr {$leak(right) + 1.68}] [expr {$vdd(y) + 0.5}]
 
 # Channel tracks: net, then each end's block and the metal it rises from
@@ -389,23 +395,24 @@ set strap [expr {$cfilt(y) + 15.0}]
 span m5 [expr {$vdd(x) - 0.5}] [expr {$strap - 0.5}] [expr {$cfilt(x) - 19.2}] [expr {$strap + 0.5}]
 place vdd_via via $vdd(x) $strap metalbot metal1 metaltop metal5 nxcuts 2 nycuts 2
 
-# Filter capacitors on ib2 and ib4 over the tail array, 2 x 2 units of 28 um each. Metal5 fills
+# Filter capacitors on ib2 and ib4 over the tail array, 2 x 3 units of 28 um each. Metal5 fills
 # the gap between an array's two columns of bottom plates, and a TopMetal1 bar above the array,
 # 1.64 um clear of the plates, joins its top plates and runs on to a riser from the net's track.
 proc filter {instance x y net riser track} {
-    place $instance cap_cmim $x $y w 28 l 28 nx 2 ny 2
-    span m5 [expr {$x - 0.3}] [expr {$y - 29.8}] [expr {$x + 0.3}] [expr {$y + 29.8}]
-    set bar [expr {$y + 32.4}]
+    set half 44.7
+    place $instance cap_cmim $x $y w 28 l 28 nx 2 ny 3
+    span m5 [expr {$x - 0.3}] [expr {$y - $half}] [expr {$x + 0.3}] [expr {$y + $half}]
+    set bar [expr {$y + $half + 2.6}]
     foreach column {-14.9 14.9} {
-        span m6 [expr {$x + $column - 0.82}] [expr {$y + 29.7}] [expr {$x + $column + 0.82}] $bar
+        span m6 [expr {$x + $column - 0.82}] [expr {$y + $half - 0.1}] [expr {$x + $column + 0.82}] $bar
     }
     span m6 [expr {min($x - 14.9, $riser) - 0.82}] [expr {$bar - 0.82}] \
         [expr {max($x + 14.9, $riser) + 0.82}] [expr {$bar + 0.82}]
     span m6 [expr {$riser - 0.82}] $bar [expr {$riser + 0.82}] $track
     place ${net}_via via $riser $track metalbot metal4 metaltop metal6
 }
-filter xcib2 31.0 36.0 ib2 50.0 $track(ib2)
-filter xcib4 100.0 36.0 ib4 $sink(ib4) $track(ib4)
+filter xcib2 31.0 21.1 ib2 50.0 $track(ib2)
+filter xcib4 100.0 21.1 ib4 $sink(ib4) $track(ib4)
 
 # Bottom plates: vdd from the leakage column's rail, vss from the tail array's rail
 span m5 58.2 65.0 59.2 78.9
@@ -426,7 +433,7 @@ foreach {layer x} [list \
 
 # Ports and probed nets
 pin vdd m1 [expr {$fold(x)}] [expr {$vdd(y) + 0.25}] 1
-pin vss m1 60.0 1.84 2
+pin vss m1 60.0 [expr {$tail(bottom) + 0.24}] 2
 pin in m4 [expr {$cf(x) - 4.0}] $track(in) 3
 pin out m4 [expr {$cf(out) - 4.0}] $track(out) 4
 pin vref m3 $pair(vref) [expr {$pair(top) + 1.0}] 5

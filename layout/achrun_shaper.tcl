@@ -319,8 +319,8 @@ foreach name {xp_d1 xp_d2} {dummy $name $railA}
 # each rppd cell gets its own EXTBlock, and two of them must stay 0.31 um apart.
 set top 57.8
 set rz [resistor xrz 123.25 $top 70.0 1]
-set lr1 67.26
-set r1 [resistor xr1 125.75 $top $lr1 15]
+set lr1 61.12
+set r1 [resistor xr1 125.75 $top $lr1 11]
 set r3 [resistor xr3 141.61 $top 75.13 1]
 set r2 [resistor xr2 142.95 $top 74.64 22]
 set brz [resistor xbrz 166.03 $top 20.0 1]
@@ -355,18 +355,20 @@ via 2.6 [expr {$cy - 62.0}] metal4 metal5
 set unit 16.52
 set pitch [expr {$unit + 1.8}]
 set cx [expr {128.8 + $pitch - 0.3}]
-set cy [expr {69.0 + $pitch + 0.6}]
-place xc1 cap_cmim $cx $cy w $unit l $unit nx 2 ny 2
+set rows 3
+set extent [expr {$rows * $pitch / 2.0}]
+set cy [expr {69.0 + $extent + 0.6}]
+place xc1 cap_cmim $cx $cy w $unit l $unit nx 2 ny $rows
 set dx [expr {$pitch / 2.0}]
-rectangle m5 [expr {$cx - $dx - 0.5}] [expr {$cy - $pitch - 0.6}] [expr {$cx + $dx + 0.5}] [expr {$cy - $pitch}]
-rectangle m6 [expr {$cx - $dx - 0.82}] [expr {$cy + $pitch + 0.8}] [expr {$cx + $dx + 0.82}] [expr {$cy + $pitch + 2.6}]
+rectangle m5 [expr {$cx - $dx - 0.5}] [expr {$cy - $extent - 0.6}] [expr {$cx + $dx + 0.5}] [expr {$cy - $extent}]
+rectangle m6 [expr {$cx - $dx - 0.82}] [expr {$cy + $extent + 0.8}] [expr {$cx + $dx + 0.82}] [expr {$cy + $extent + 2.6}]
 foreach x [list [expr {$cx - $dx}] [expr {$cx + $dx}]] {
-    rectangle m6 [expr {$x - 0.82}] [expr {$cy + $pitch - 0.1}] [expr {$x + 0.82}] [expr {$cy + $pitch + 0.9}]
+    rectangle m6 [expr {$x - 0.82}] [expr {$cy + $extent - 0.1}] [expr {$x + 0.82}] [expr {$cy + $extent + 0.9}]
 }
 set xpz [expr {$cx - $dx}]
-via $xpz [expr {$cy - $pitch - 0.3}] metal4 metal5
-trunk pz $xpz T [expr {$cy - $pitch - 0.3}]
-pin in m6 $cx [expr {$cy + $pitch + 1.7}] 3
+via $xpz [expr {$cy - $extent - 0.3}] metal4 metal5
+trunk pz $xpz T [expr {$cy - $extent - 0.3}]
+pin in m6 $cx [expr {$cy + $extent + 1.7}] 3
 
 # C2: fbk from the Metal5 plate, fb from the TopMetal1 plate
 set cx 179.84
