@@ -42,7 +42,7 @@ xbias vdd_bias 0 ib_csa ib_fb ib_shp ib_cmp vref_csa achrun_bias
 xref vdd_ref 0 iref vth vref_sh vbn_rd vbc_rd achrun_ref
 xcsa vdd_csa 0 in csa_out ib_csa achrun_csa
 xfb vdd_fb 0 in csa_out vref_csa ib_fb pz achrun_feedback
-xshp vdd_shp 0 csa_out sh_out sh_out vref_sh ib_shp pz achrun_shaper
+xshp vdd_shp 0 csa_out sh_out sh_out vref_sh ib_shp pz holder_en achrun_shaper
 xsh vdd_sh 0 sh_out hold track track_b achrun_sh
 xrd vdd_rd 0 hold rd_en rd_en_b vbn_rd vbc_rd achrun_rundown
 xcmp vdd_cmp 0 hold vth cmp ib_cmp achrun_comp
@@ -52,6 +52,8 @@ vtrack track 0 dc {vdd}
 vtrackb track_b 0 dc 0
 vrden rd_en 0 dc 0
 vrdenb rd_en_b 0 dc {vdd}
+xhen holder_en hen vdd 0 sg13g2_buf_2
+vhen hen 0 dc {vdd}
 xcmpload cmp_n cmp vdd 0 sg13g2_inv_1
 
 .nodeset v(in)=0.82 v(xfb.filt)=0.96 v(csa_out)=0.44 v(xfb.fr)=0.82 v(xfb.tail)=0.29 v(xfb.tailr)=0.30

@@ -36,7 +36,7 @@ xcsa vdd 0 in drive ib_csa achrun_csa
 vinj csa_out drive dc 0 ac 0
 iinj 0 drive dc 0 ac 0
 xfb vdd 0 in csa_out vref_csa ib_fb pz achrun_feedback
-xshp vdd 0 csa_out sh_out sh_out vref_sh ib_shp pz achrun_shaper
+xshp vdd 0 csa_out sh_out sh_out vref_sh ib_shp pz holder_en achrun_shaper
 xsh vdd 0 sh_out hold track track_b achrun_sh
 xrd vdd 0 hold rd_en rd_en_b vbn_rd vbc_rd achrun_rundown
 xcmp vdd 0 hold vth cmp ib_cmp achrun_comp
@@ -47,8 +47,10 @@ xtrk track trk vdd 0 sg13g2_buf_2
 xtrkb track_b trk vdd 0 sg13g2_inv_2
 xrden rd_en rden vdd 0 sg13g2_buf_2
 xrdenb rd_en_b rden vdd 0 sg13g2_inv_2
+xhen holder_en hen vdd 0 sg13g2_buf_2
 vtrk trk 0 dc {vdd}
 vrden rden 0 dc 0
+vhen hen 0 dc {vdd}
 
 .nodeset v(in)=0.82 v(xfb.filt)=0.97
 

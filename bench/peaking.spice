@@ -23,6 +23,8 @@ iq sig 0 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
 * track falls thold after the charge, and the sink runs the held value down from trun
 vtrk trk 0 pwl(0 {vdd} {tq+thold} {vdd} {tq+thold+0.1n} 0)
 vrden rden 0 pwl(0 0 {tq+trun} 0 {tq+trun+0.1n} {vdd})
+* holder off from the logic's latest accept of the trigger, for its 400 clocks
+vhen hen 0 pwl(0 {vdd} {tq+75n} {vdd} {tq+75.1n} 0 {tq+10.075u} 0 {tq+10.0751u} {vdd})
 
 * carry tq and thold into the control section
 vtq ptq 0 dc {tq}

@@ -22,6 +22,7 @@ xstrip in sig 0 strip
 * holding, with the sink on hold; vforce sets the held level and reads the sink's current
 vtrk trk 0 dc 0
 vrden rden 0 dc {vdd}
+vhen hen 0 dc {vdd}
 vforce hold 0 dc 0.5 ac 0
 
 .nodeset v(in)=0.82 v(xfb.filt)=0.97

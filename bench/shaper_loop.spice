@@ -36,7 +36,7 @@ xfb vdd 0 in csa_out vref_csa ib_fb pz achrun_feedback
 * Middlebrook's probe between the amplifier output (sh_out, with the hold switch) and the
 * CR-RC network (fb): a series voltage source and a shunt current source, each driven in one
 * of two runs
-xshp vdd 0 csa_out sh_out fb vref_sh ib_shp pz achrun_shaper
+xshp vdd 0 csa_out sh_out fb vref_sh ib_shp pz holder_en achrun_shaper
 vinj fb sh_out dc 0 ac 0
 iinj 0 sh_out dc 0 ac 0
 xsh vdd 0 sh_out hold track track_b achrun_sh
@@ -49,8 +49,10 @@ xtrk track trk vdd 0 sg13g2_buf_2
 xtrkb track_b trk vdd 0 sg13g2_inv_2
 xrden rd_en rden vdd 0 sg13g2_buf_2
 xrdenb rd_en_b rden vdd 0 sg13g2_inv_2
+xhen holder_en hen vdd 0 sg13g2_buf_2
 vtrk trk 0 dc {vdd}
 vrden rden 0 dc 0
+vhen hen 0 dc {vdd}
 
 .nodeset v(in)=0.82 v(xfb.filt)=0.97
 

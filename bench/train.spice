@@ -29,6 +29,9 @@ vmark mark 0 pwl(0 0 {tq+0.9875u} 0 {tq+0.9875u+1n} 0 {tlast+0.9875u} 0 {tlast+0
 vtrk trk 0 pwl(0 {vdd} {tlast+10.5u} {vdd} {tlast+10.5u+0.1n} 0)
 vrden rden 0 pwl(0 0 {tlast+10.55u} 0 {tlast+10.55u+0.1n} {vdd})
 
+* holder off from the logic's latest accept of each trigger, for its 400 clocks
+vhen hen 0 pulse({vdd} 0 {tq+75n} 0.1n 0.1n 10u {spacing})
+
 * carry tq and the last event's time into the control section
 vtq ptq 0 dc {tq}
 vtlast ptlast 0 dc {tlast}

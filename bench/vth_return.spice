@@ -32,7 +32,7 @@ xbias vdd 0 ib_csa ib_fb ib_shp ib_cmp vref_csa achrun_bias
 xref vdd 0 iref vth vref_sh vbn_rd vbc_rd achrun_ref
 xcsa vdd 0 in csa_out ib_csa achrun_csa
 xfb vdd 0 in csa_out vref_csa ib_fb pz achrun_feedback
-xshp vdd 0 csa_out sh_out sh_out vref_sh ib_shp pz achrun_shaper
+xshp vdd 0 csa_out sh_out sh_out vref_sh ib_shp pz holder_en achrun_shaper
 xsh vdd 0 sh_out hold track track_b achrun_sh
 xrd vdd 0 hold rd_en rd_en_b vbn_rd vbc_rd achrun_rundown
 xcmp vdd 0 hold vth cmp ib_cmp achrun_comp
@@ -45,9 +45,11 @@ xtrk track trk vdd 0 sg13g2_buf_2
 xtrkb track_b trk vdd 0 sg13g2_inv_2
 xrden rd_en rden vdd 0 sg13g2_buf_2
 xrdenb rd_en_b rden vdd 0 sg13g2_inv_2
+xhen holder_en hen vdd 0 sg13g2_buf_2
 xcmpload cmp_n cmp vdd 0 sg13g2_inv_1
 vtrk trk 0 dc 0 pwl(0 {vdd} {thold} {vdd} {thold+0.1n} 0)
 vrden rden 0 dc {vdd} pwl(0 0 {thold+50n} 0 {thold+50.1n} {vdd})
+vhen hen 0 dc {vdd}
 vforce force 0 dc 0.5 ac 0
 rforce force hold {rforce}
 

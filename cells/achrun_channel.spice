@@ -12,14 +12,14 @@ xref vdda vssa iref vth vref_sh vbn_rd vbc_rd achrun_ref
 * signal chain
 xcsa vdda vssa in csa_out ib_csa achrun_csa
 xfb vdda vssa in csa_out vref_csa ib_fb pz achrun_feedback
-xshp vdda vssa csa_out sh_out sh_out vref_sh ib_shp pz achrun_shaper
+xshp vdda vssa csa_out sh_out sh_out vref_sh ib_shp pz holder_en achrun_shaper
 xsh vdda vssa sh_out hold track track_b achrun_sh
 xrd vdda vssa hold rd_en rd_en_b vbn_rd vbc_rd achrun_rundown
 xcmp vdda vssa hold vth cmp ib_cmp achrun_comp
 
 * conversion control
 xctrl vddd vssd clk rst_n trig cmp track track_b rd_en rd_en_b
-+ code0 code1 code2 code3 code4 code5 code6 code7 ovf done achrun_ctrl
++ code0 code1 code2 code3 code4 code5 code6 code7 ovf done holder_en achrun_ctrl
 
 * wires between the drawn core's blocks and their neighbours: input pad to the CSA (200 um),
 * CSA to the shaper (100 um), replica to the shaper (200 um), shaper to the hold switch (200 um)
@@ -34,4 +34,5 @@ xcw2 track_b vssa cparasitic c=15f
 xcw3 rd_en vssa cparasitic c=15f
 xcw4 rd_en_b vssa cparasitic c=15f
 xcw5 cmp vssa cparasitic c=15f
+xcw10 holder_en vssa cparasitic c=15f
 .ends achrun_channel

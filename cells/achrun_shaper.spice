@@ -1,5 +1,5 @@
 * achrun_shaper: CR-RC shaper around a two-stage amplifier, with reference buffer and baseline holder
-.subckt achrun_shaper vdd vss in out fb vref ib pz
+.subckt achrun_shaper vdd vss in out fb vref ib pz holder_en
 
 * bias from ib (2 uA)
 xmb1 ib ib vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1                ; 2 uA reference diode
@@ -11,23 +11,23 @@ xmb6 vbhp vbh vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1            ; 2 nA
 xmb7 vbhp vbhp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1             ; 2 nA diode for the holder tail
 
 * CR-RC network, tau = R1 C1 = R2 C2
-xc1 in pz cap_cmim w=16.52u l=16.52u m=4                          ; C1 1.6 pF, six times the reset replica's effective Cf, set by simulation
-* R1 521 kohm, drawn as 15 straight segments of 34.7 kohm in series
-xr1_1 pz r1_1 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_2 r1_1 r1_2 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_3 r1_2 r1_3 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_4 r1_3 r1_4 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_5 r1_4 r1_5 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_6 r1_5 r1_6 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_7 r1_6 r1_7 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_8 r1_7 r1_8 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_9 r1_8 r1_9 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_10 r1_9 r1_10 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_11 r1_10 r1_11 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_12 r1_11 r1_12 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_13 r1_12 r1_13 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_14 r1_13 r1_14 vss rppd w=0.5e-6 l=67.26e-6 b=0
-xr1_15 r1_14 refb vss rppd w=0.5e-6 l=67.26e-6 b=0
+xc1 in pz cap_cmim w=16.67u l=16.67u m=4                          ; C1 1.63 pF, six times the reset replica's effective Cf, set by simulation
+* R1 511 kohm, drawn as 15 straight segments of 34.1 kohm in series
+xr1_1 pz r1_1 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_2 r1_1 r1_2 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_3 r1_2 r1_3 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_4 r1_3 r1_4 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_5 r1_4 r1_5 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_6 r1_5 r1_6 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_7 r1_6 r1_7 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_8 r1_7 r1_8 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_9 r1_8 r1_9 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_10 r1_9 r1_10 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_11 r1_10 r1_11 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_12 r1_11 r1_12 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_13 r1_12 r1_13 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_14 r1_13 r1_14 vss rppd w=0.5e-6 l=66.04e-6 b=0
+xr1_15 r1_14 refb vss rppd w=0.5e-6 l=66.04e-6 b=0
 xc2 fb fbk cap_cmim w=25.8u l=25.8u                              ; C2 1 pF
 * R2 0.85 Mohm, drawn as 22 straight segments of 38.5 kohm in series
 xr2_1 fb r2_1 vss rppd w=0.5e-6 l=74.64e-6 b=0
@@ -82,14 +82,14 @@ xbrz bcz bd2 vss rppd w=0.5e-6 l=20e-6 b=0                         ; nulling res
 
 * baseline holder: slow OTA on a 20 pF integrator, trimming the first stage's balance
 * The trim acts on d2, where 0.35 uA moves the output by 75 mV, to keep the trim devices' noise off
-* the signal path. The pair is PMOS with its wells on vdd, so that the pulse on fb, which turns
-* xhb off, neither drags the common source nor couples through it into vref.
+* the signal path. The pair is PMOS with its wells on vdd, so that a pulse on xhb's gate neither
+* drags the common source nor couples through it into vref.
 xht hts vbhp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1              ; tail 2 nA
 xha hd1 vref hts vdd sg13_lv_pmos w=5u l=10u ng=1 m=2             ; big pair, its offset is the pedestal's, two halves laid ABBA
-xhb vh fb hts vdd sg13_lv_pmos w=5u l=10u ng=1 m=2                 ; matched to xha
+xhb vh hg hts vdd sg13_lv_pmos w=5u l=10u ng=1 m=2                 ; matched to xha
 xhl1 hd1 hd1 vss vss sg13_lv_nmos w=0.3u l=60u ng=1 m=1           ; W/L 1/200 keeps the off leakage at ff and 70 C under 0.1 nA
 xhl2 vh hd1 vss vss sg13_lv_nmos w=0.3u l=60u ng=1 m=1             ; matched to xhl1
-xch vh vss cap_cmim w=28.9u l=28.9u m=16                          ; 20 pF in 16 units; with the 2 nA tail, a 16 fC pulse moves the baseline by 0.15 LSB
+xch vh vss cap_cmim w=28.9u l=28.9u m=16                          ; 20 pF in 16 units, so the 2 nA tail slews vh by 0.1 mV/us at most
 xhs d2 vh hsrc vss sg13_lv_nmos w=3u l=10u ng=1 m=1              ; trim sink, 0.35 uA near vh = 0.4 V, small gate against tunnelling onto vh
 * 300 kohm, drawn as 8 straight segments of 37.2 kohm in series; the trim's gm falls to 2.4 uS
 xrhs_1 hsrc rhs_1 vss rppd w=0.5e-6 l=72.22e-6 b=0
@@ -101,5 +101,40 @@ xrhs_6 rhs_5 rhs_6 vss rppd w=0.5e-6 l=72.22e-6 b=0
 xrhs_7 rhs_6 rhs_7 vss rppd w=0.5e-6 l=72.22e-6 b=0
 xrhs_8 rhs_7 vss vss rppd w=0.5e-6 l=72.22e-6 b=0
 xhp d2 vbp vdd vdd sg13_lv_pmos w=0.7u l=2u ng=1 m=1              ; fixed 0.35 uA source
+
+* holder input, off from the logic's accept of a trigger for 10 us
+* holder_en falls 50 to 75 ns after the trigger, when fb has already risen by up to 90 mV for
+* 16 fC, so xhb's gate sees fb through two RC sections of about 0.5 us and keeps within 0.6 mV
+* of the baseline at that instant.
+* 484 kohm, drawn as 13 straight segments of 37.2 kohm in series
+xrha_1 fb rha_1 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_2 rha_1 rha_2 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_3 rha_2 rha_3 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_4 rha_3 rha_4 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_5 rha_4 rha_5 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_6 rha_5 rha_6 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_7 rha_6 rha_7 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_8 rha_7 rha_8 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_9 rha_8 rha_9 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_10 rha_9 rha_10 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_11 rha_10 rha_11 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_12 rha_11 rha_12 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrha_13 rha_12 hf vss rppd w=0.5e-6 l=72.22e-6 b=0
+xcha vss hf cap_cmim w=25.8u l=25.8u                            ; 1 pF, hf on the Metal5 plate
+* 484 kohm on the gate's own 0.7 pF, 13 segments as above
+xrhb_1 hf rhb_1 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_2 rhb_1 rhb_2 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_3 rhb_2 rhb_3 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_4 rhb_3 rhb_4 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_5 rhb_4 rhb_5 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_6 rhb_5 rhb_6 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_7 rhb_6 rhb_7 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_8 rhb_7 rhb_8 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_9 rhb_8 rhb_9 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_10 rhb_9 rhb_10 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_11 rhb_10 rhb_11 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_12 rhb_11 rhb_12 vss rppd w=0.5e-6 l=72.22e-6 b=0
+xrhb_13 rhb_12 hs vss rppd w=0.5e-6 l=72.22e-6 b=0
+xhsw hs holder_en hg vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1   ; minimum size: its charge moves the held gate by under 1 mV, and its leakage by under 0.4 mV in 10 us at ff_70c
 
 .ends achrun_shaper

@@ -103,6 +103,11 @@ runs until the synchronised comparator falls, so the code is floor(t / T) + 2, w
 time from the rise of rd_en to the comparator's fall and T is 25 ns. A conversion lasts at most
 about 1.05 us plus 257 clocks, 7.5 us, and a trigger during a conversion is ignored.
 
+The logic also takes the shaper's baseline holder off from the accepted trigger for 400 clocks
+(10 us), or until the conversion has ended if that is later, so that a train of full-scale
+events keeps its baseline. Of 41 events of 16 fC 20 us apart with the strip's leakage, the last
+is held 0.13 to 0.21 LSB above the first over the four corners (train, extracted core).
+
 .. image:: transfer_curve.png
    :alt: Model code against charge at tt with the five codes of the transfer bench on the transistors
 

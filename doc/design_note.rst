@@ -21,7 +21,7 @@ reset. The reset's tail of about 2 nA gives a large-signal decay time of 11 us a
 tau_f_us) and takes the strip's 0.2 nA with a shift of the baseline of about 5 mV
 (csa_shift_mv).
 
-The shaper is a non-inverting CR-RC stage: C1 (1.6 pF) and R1 (521 kohm) at the amplifier's
+The shaper is a non-inverting CR-RC stage: C1 (1.63 pF) and R1 (511 kohm) at the amplifier's
 non-inverting input, R2 (0.85 Mohm) parallel C2 (1 pF) in its feedback and R3 (38 kohm) from the
 inverting input, so G = 1 + R2/R3 = 23. A step V at the CSA gives V e^-x (1 + (G-1) x) with x =
 t over the shaping time, which peaks at x = (G-2)/(G-1). The peak at the hold node comes about
@@ -51,6 +51,57 @@ The holder is a PMOS OTA on 2 nA, integrating on 20 pF, whose output trims the b
 amplifier's first stage through a degenerated NMOS (0.35 uA, 300 kohm). Its own offset is what
 reaches the pedestal. The pedestal sigma over 20 seeds is 0.89 to 0.90 LSB at the slow corners
 (pedestal), and 0.93 to 0.94 LSB over 200 seeds (doc/corners.rst).
+
+Holder off during events
+------------------------
+
+The holder cannot tell a pulse from a shift of the baseline, and a pulse has a large net area
+(G V tau). On a 16 fC pulse the holder slews at its full 2 nA, and between events it pulls back
+only with its small-signal gm, so before the holder was gated a train of 41 events 20 us apart
+left the shaper's baseline 12 mV low and the last event about 5 LSB below the first (train).
+
+The logic therefore takes the holder off for each event. holder_en falls with the accepted
+trigger and rises 400 clocks (10 us) later, or two clocks after done if that is later. A 16 fC conversion ends 6.3 us after the trigger, but the pulse's tail is still around
+10 mV then, and releasing the holder at that point left the train 0.83 LSB low at ss_0c
+(schematics). While holder_en is low, the NMOS switch xhsw leaves xhb's gate (hg) on its own
+0.7 pF, so the OTA keeps its bias and vh stays where it was. Cutting the holder's tail current,
+or opening its output, would let the mirror go on sinking from vh instead.
+
+The synchroniser puts the fall of holder_en 50 to 75 ns after the trigger, and by then fb has
+already risen by 48 to 87 mV for 16 fC. A switch straight from fb held hg that far high for
+10 us, and the train came out 9.3 LSB low (tt, schematics). hg therefore sees fb through two RC
+sections, 484 kohm on 1 pF and 484 kohm on the gate itself, which keep it within 0.6 mV of the
+baseline at the switch's opening. The holder's loop is some milliseconds slow, so the sections
+cost it nothing. The switch is of minimum size, and its charge pulls hg down by 0.7 mV at tt and
+0.9 mV at ff_70c (schematics), which leaves the train a little high.
+
+The holder used to leave the baseline about 0.2 LSB low after every full-scale event, and C1 had
+been set by simulation with that in place. Once the holder was gated, a lone 16 fC event read
+0.47 and 0.27 LSB high at tt at the hold instants 10 and 20 us later (tail), so C1 was made
+1.8% larger and R1 as much shorter, which brings those two figures to 0.10 and 0.05 LSB.
+
+The gate costs ten flip-flops (the 9-bit count and holder_en itself), and their clock load
+raises the logic's power over a 16 fC cycle from 17.4 to 29.8 uW at tt (power).
+
+.. list-table:: The 41st event of the train against the first (train, extracted core)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - corner
+     - tt
+     - ss_0c
+     - ss_70c
+     - ff_70c
+   * - train_tail_lsb, holder always on
+     - -5.04
+     - -4.85
+     - -5.78
+     - -4.95
+   * - train_tail_lsb, holder gated
+     - 0.18
+     - 0.13
+     - 0.17
+     - 0.21
 
 The CSA's cascode headroom
 --------------------------
@@ -88,15 +139,15 @@ from one unit, 1u/128u (the reset's tail four units, 512 um2, the replica's 24 u
 common-centroid array with the diode that feeds them. The unit is long and narrow on purpose: a
 wide unit sits at a Vgs of a few tens of mV at these currents, where the diode is no longer
 saturated. Over 20 mismatch samples at ss_0c and ss_70c the tail of a 16 fC event at the hold
-instant of an event 10 us later lies between -0.16 and 1.16 LSB (tail), and without mismatch it
-is 0.42 and 0.69 LSB there (a copy of the tail deck run to 40 us). Most of that is the shaper's
-own tail: the x e^-x term of a CR-RC stage with
-G = 23 still holds about 0.3% of the peak at 11 us when the R C product is 20% long. The
-10 us row therefore stays unmet after three recorded attempts (doc/failures.rst and
-signoff/pending), and the channel's minimum event spacing is 20 us, at which every sample lies
-within 0.5 LSB at ss_0c and ss_70c (event_spacing_mismatch_20us). At tt the tail 10 us after
-16 fC is near zero, and the whole channel reads the tail at the next hold instant within 0.5 LSB
-(spacing, event_spacing).
+instant of an event 10 us later lies between -0.73 and 1.34 LSB (tail), and without mismatch it
+is 0.31 and 0.39 LSB there. Much of that is the shaper's own tail: the x e^-x term of a CR-RC
+stage with G = 23 still holds about 0.3% of the peak at 11 us when the R C product is 20% long.
+The 10 us row therefore stays unmet after three recorded attempts (doc/failures.rst and
+signoff/pending), and the channel's minimum event spacing is 20 us. There the samples lie
+between -0.28 and 0.34 LSB at ss_70c and between -0.53 and 0.52 LSB at ss_0c, where the spread
+alone is wider than the row's 1 LSB window, so two samples miss it (event_spacing_mismatch_20us).
+At tt the tail 10 us after 16 fC is 0.10 LSB, and the whole channel reads the tail at the next
+hold instant as 0.14 LSB (spacing, event_spacing).
 
 An over-range event of 100 fC reads 255 with ovf set, and the logic converts every later event.
 The CSA output clips (near 0.75 V at ss_0c and 0.93 V at ff_70c) and the reset removes the
@@ -112,8 +163,8 @@ any other.
 The drawn core
 --------------
 
-The core is one column in signal order: the CSA (171 x 76 um) with its input device along the
-edge that faces the input pad, the feedback (145 x 171 um), and the shaper (193 x 236 um) with
+The core is one column in signal order: the CSA (171 x 149 um) with its input device along the
+edge that faces the input pad, the feedback (144 x 155 um), and the shaper (212 x 245 um) with
 its capacitors along the far side. No top level is drawn, so the wires between the blocks keep
 their estimated loads in cells/achrun_channel.spice and the benches' front end (20 fF on the
 input and on pz, 10 fF on the CSA output, 20 fF on the shaper output).
@@ -157,6 +208,10 @@ Each script in layout/ places the kit's generators by coordinates and wires them
      - ABBA of two halves each, with dummies; the holder load (0.3 um wide) as a stack
    * - R2 and R3
      - straight 0.5 um segments in one direction, R3 beside R2's first segment
+   * - holder input filter and switch
+     - both resistors as one run of 26 segments right of the field, its middle strap taking the
+       1 pF below it; the switch level with the far end, its gate line 3 um from hg, since
+       0.7 fF between them put 1 mV onto hg at each edge of holder_en
 
 The script-drawn resistors are straight rppd segments in series, because Magic's snake form does
 not extract correctly; the schematics list the same segments. Capacitor arrays are joined with
@@ -220,12 +275,13 @@ Departures from the plan
 
 G is 23 rather than 19, because the CSA loses part of its charge gain and the amplifier's
 bandwidth more. vref_csa is 0.39 to 0.51 V rather than 0.35 V, for the fold sink and cascode
-hot. The pole-zero replica is six times the reset rather than twelve, with C1 of 1.6 pF, so that
+hot. The pole-zero replica is six times the reset rather than twelve, with C1 of 1.63 pF, so that
 its tail units can be large. The minimum event spacing is 20 us. achrun_feedback has a port pz,
 which carries the replica's current to the shaper, and achrun_shaper has pz and a port fb, the
 end of R2 and C2, which the channel ties to out; the pair is the shaper's loop break for
 shaper_loop, because a bench cannot open a loop inside a cell. The reference buffer is part of
-achrun_shaper.
+achrun_shaper. achrun_ctrl has an output holder_en, and achrun_shaper a port of that name after
+pz, so that the logic can take the baseline holder off during each event.
 
 Simulation time and co-simulation
 ---------------------------------
@@ -278,11 +334,13 @@ Conversion control
 ------------------
 
 rtl/achrun_ctrl.sv synchronises trig and cmp with two flip-flops each and uses one counter for
-the hold delay, the settling gap and the run-down. Its testbench (bench/logic) compares the RTL
-and the synthesised gate netlist every clock with a reference model of the sequence, and checks
-the hold instant at 35 trigger phases, every code from 0 to 255, over-range with the comparator
-never falling, a comparator already low, triggers during a conversion, reset in ten phases and
-30 events 20 us apart (logic_bench). The reset test starts every flip-flop of the gate netlist
+the hold delay, the settling gap and the run-down, and a second one for the 400 clocks of
+holder_en. Its testbench (bench/logic) compares the RTL and the synthesised gate netlist every
+clock with a reference model of the sequence, and checks the hold instant at 35 trigger phases,
+every code from 0 to 255, over-range with the comparator never falling, a comparator already
+low, triggers during a conversion, triggers while the holder is still off after one, reset in
+ten phases and 30 events 20 us apart (logic_bench). Each conversion also checks the edges of
+holder_en. The reset test starts every flip-flop of the gate netlist
 unknown and looks for X or Z on the outputs after reset (logic_reset). flow/orfs.sh takes the
 logic through the kit's stock OpenROAD flow at 40 MHz with the slow and fast corners repaired
 and 5% derates, and flow/slack.tcl times the routed block one corner at a time, with the

@@ -90,6 +90,35 @@ Second stage offset over corners
    first stage's operating point, and the trim that the holder needs, moved over the corners.
    The output device now has 4.3 times the load's W/L at 4.3 times its current.
 
+Holder pulled down by a train of events
+   Of 41 events of 16 fC 20 us apart, the last was held about 5 LSB below the first at every
+   corner (train, extracted core), and the shaper's baseline sat 12 mV low at tt while the CSA's
+   moved by 8.4 mV at most. The holder slews at its full 2 nA on every pulse and pulls back only
+   with its small-signal gm between events. The logic now takes the holder's input off for each
+   event (holder_en), and four forms were run on the schematics before one was drawn. A minimum
+   switch straight from fb opens 50 to 75 ns after the trigger, when fb has already risen by up
+   to 87 mV, so it held that error for 10 us and the train read -9.3 LSB at tt. The same switch
+   with 1 Mohm and 1.3 pF behind it read -1.0 LSB, because the resistor's own charge was shared
+   onto the gate when the switch opened. With the resistor ahead of the switch the gate still
+   opened 1.4 mV high. Two RC sections of about 0.5 us ahead of the switch gave 0.01, 0.06 and
+   -0.07 LSB at tt, ff_70c and ss_0c. Ending the gate with the conversion, 6.3 us after the
+   trigger, left -0.29 and -0.83 LSB at tt and ss_0c from the pulse's tail, so the holder stays
+   off for 400 clocks. On the extracted core the train reads 0.16 to 0.25 LSB.
+
+Tail high once the holder was gated
+   The holder had been pulling the baseline down by about 0.2 LSB after each full-scale event,
+   and C1 was set by simulation with that pull in place. With the holder gated, a lone 16 fC
+   event read 0.47 and 0.27 LSB at tt 10 and 20 us later instead of 0.28 and 0.08 (tail,
+   extracted core), and 20 us after it 3 of 20 samples at ss_0c and 2 at ss_70c lay above
+   0.5 LSB (up to 0.79). The whole channel read the tail at tt as 0.50 LSB (spacing). On the
+   schematics 2.2% more C1 area, with R1 shorter to keep R1 C1, moved the 20 us tail by -0.27
+   to -0.32 LSB, so C1's units went from 16.52 to 16.67 um and R1's segments from 67.26 to
+   66.04 um. The tail now reads 0.10 and 0.05 LSB at tt, the 20 us samples lie within 0.5 LSB at
+   ss_70c, and at ss_0c they span -0.53 to 0.52 LSB, against -0.42 to 0.59 before the holder
+   was gated. The over-range recovery moved the other way: 20 us after 100 fC the shaper output
+   reads -0.84 to -0.09 LSB over the corners, against -0.28 to 0.60 before (overrange_recovery).
+   The train reads 0.13 to 0.21 LSB.
+
 Timing and conversion
 ---------------------
 

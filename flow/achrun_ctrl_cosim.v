@@ -1,7 +1,7 @@
 // Scalar-port wrapper of the synthesised achrun_ctrl for ngspice's d_cosim, which takes the
 // inputs and then the outputs in port order, one bit each. d_cosim's outputs are 0 at the
-// operating point, before the netlist first runs, so track and rd_en_b, which reset to 1, leave
-// here inverted and pass an inverter at the pin.
+// operating point, before the netlist first runs, so track, rd_en_b and holder_en, which reset
+// to 1, leave here inverted and pass an inverter at the pin.
 `timescale 1ps/1ps
 
 module achrun_ctrl_cosim (
@@ -22,13 +22,15 @@ module achrun_ctrl_cosim (
     output code6,
     output code7,
     output ovf,
-    output done
+    output done,
+    output holder_en_inv
 );
 
-    wire track, rd_en_b;
+    wire track, rd_en_b, holder_en;
 
     assign track_inv = ~track;
     assign rd_en_b_inv = ~rd_en_b;
+    assign holder_en_inv = ~holder_en;
 
     achrun_ctrl netlist (
         .clk(clk),
@@ -41,7 +43,8 @@ module achrun_ctrl_cosim (
         .rd_en_b(rd_en_b),
         .code({code7, code6, code5, code4, code3, code2, code1, code0}),
         .ovf(ovf),
-        .done(done)
+        .done(done),
+        .holder_en(holder_en)
     );
 
 endmodule

@@ -141,7 +141,7 @@ set railB 37.4
 set railA 51.4
 tracks C 30.1 {vh hsrc d2 d1 out bd1 bd2 refb vbp ib}
 tracks B 44.8 {vbhp hts vbh vbp ts out bts refb d2}
-tracks T 58.8 {fb d1 d2 fbk pz vh hd1 bd1 bd2 hsrc hts vss vref refb}
+tracks T 58.8 {fb d1 d2 fbk pz vh hd1 bd1 bd2 hsrc hts vss vref refb hg holder_en}
 
 # Holder load and holder bias stacks
 mos xhl sg13_lv_nmos 8.0 1.35 0.3 60 1 4
@@ -306,7 +306,7 @@ rail n 98.9 119.7 $railA
 rectangle m1 0.5 [expr {$railA - 0.2}] 8.7 [expr {$railA + 0.2}]
 
 foreach name {xha_a xha_b} {up $name 0 hd1 T; up $name 1 hts T; gup $name vref T}
-foreach name {xhb_a xhb_b} {up $name 0 vh T; up $name 1 hts T; gup $name fb T}
+foreach name {xhb_a xhb_b} {up $name 0 vh T; up $name 1 hts T; gup $name hg T}
 foreach name {xh_d1 xh_d2} {dummy $name $railA}
 foreach name {xba_a xba_b} {up $name 0 bd1 T; gup $name refb T; down $name 1 $railA}
 foreach name {xbb_a xbb_b} {up $name 0 bd2 T; gup $name vref T; down $name 1 $railA}
@@ -319,7 +319,7 @@ foreach name {xp_d1 xp_d2} {dummy $name $railA}
 # each rppd cell gets its own EXTBlock, and two of them must stay 0.31 um apart.
 set top 57.8
 set rz [resistor xrz 123.25 $top 70.0 1]
-set lr1 67.26
+set lr1 66.04
 set r1 [resistor xr1 125.75 $top $lr1 15]
 set r3 [resistor xr3 141.61 $top 75.13 1]
 set r2 [resistor xr2 142.95 $top 74.64 22]
@@ -333,6 +333,36 @@ rup [lindex $r2 end] $top fb T
 rup [lindex $brz 0] $top bd2 T
 rup [lindex $rhs 0] $top hsrc T
 rup [lindex $rhs end] $top vss T
+
+# Holder input filter right of the field: xrha and xrhb as one resistor of 26 segments, whose
+# middle strap at the bottom (hf) takes xcha below
+set rh [resistor xrh 179.0 $top 72.22 26]
+rup [lindex $rh 0] $top fb T
+set xhf [expr {([lindex $rh 12] + [lindex $rh 13]) / 2.0}]
+set yhf [expr {$top - 72.22 - 0.48}]
+
+# Switch level with the resistor's far end (hs). Its gate line leaves downwards and rises 3 um
+# to the right, since 0.7 fF from holder_en to hg put 1 mV onto the gate at each edge.
+mos xhsw sg13_lv_nmos 205.0 [expr {$top - 0.445}] 0.15 0.13
+lassign $dev(xhsw) cx cy
+rectangle m2 [expr {[lindex $rh end] - 0.18}] [expr {$cy - 0.1}] [col xhsw 0] [expr {$cy + 0.1}]
+up xhsw 1 hg T
+# The minimum device's pads are below the Metal1 minimum area, so each is widened: the
+# source and drain outwards, the top gate pad upwards, the bottom one down to its via.
+rectangle m1 [expr {$cx - 0.75}] [expr {$cy - 0.105}] [expr {$cx - 0.135}] [expr {$cy + 0.105}]
+rectangle m1 [expr {$cx + 0.135}] [expr {$cy - 0.105}] [expr {$cx + 0.75}] [expr {$cy + 0.105}]
+rectangle m1 [expr {$cx - 0.13}] [expr {$cy + 0.29}] [expr {$cx + 0.13}] [expr {$cy + 0.7}]
+rectangle m1 [expr {$cx - 0.13}] [expr {$cy - 1.2}] [expr {$cx + 0.13}] [expr {$cy - 0.29}]
+via $cx [expr {$cy - 0.95}] metal1 metal2
+set xgate [expr {$cx + 3.0}]
+rectangle m2 [expr {$cx - 0.1}] [expr {$cy - 1.6}] [expr {$cx + 0.1}] [expr {$cy - 0.95}]
+rectangle m2 [expr {$cx - 0.1}] [expr {$cy - 1.6}] [expr {$xgate + 0.1}] [expr {$cy - 1.4}]
+rup $xgate [expr {$cy - 1.6}] holder_en T
+# The pin's track runs past the riser, to its minimum area
+lappend reach(T,holder_en) [expr {$xgate + 1.0}]
+set ytap [expr {$cy - 3.4}]
+rail p 204.5 212.5 $ytap
+via 212.0 $ytap metal1 metal4
 
 # Capacitors
 
@@ -352,7 +382,7 @@ via 6.45 [expr {$cy - 63.1}] metal4 metal6
 via 2.6 [expr {$cy - 62.0}] metal4 metal5
 
 # C1: in on the TopMetal1 bar above, pz on the Metal5 bar below
-set unit 16.52
+set unit 16.67
 set pitch [expr {$unit + 1.8}]
 set cx [expr {128.8 + $pitch - 0.3}]
 set cy [expr {69.0 + $pitch + 0.6}]
@@ -378,6 +408,19 @@ trunk fbk [expr {$cx - 5}] T [expr {$cy - 14.7}]
 rectangle m6 [expr {$cx + 4.18}] [expr {$cy - 16.0}] [expr {$cx + 5.82}] [expr {$cy - 12.6}]
 via [expr {$cx + 5}] [expr {$cy - 16.0}] metal4 metal6
 trunk fb [expr {$cx + 5}] T [expr {$cy - 16.0}]
+
+# Holder filter's 1 pF under its resistor: hf from the Metal5 plate, vss from the TopMetal1 plate
+set cx $xhf
+set cy -33.5
+place xcha cap_cmim $cx $cy w 25.8 l 25.8
+rectangle m5 [expr {$cx - 0.5}] [expr {$cy + 13.4}] [expr {$cx + 0.5}] [expr {$cy + 15.0}]
+via $cx [expr {$cy + 14.7}] metal4 metal5
+rectangle m4 [expr {$cx - 0.15}] [expr {$cy + 14.7}] [expr {$cx + 0.15}] $yhf
+via $cx $yhf metal2 metal4
+rectangle m6 [expr {$cx + 4.18}] [expr {$cy - 16.0}] [expr {$cx + 5.82}] [expr {$cy - 12.6}]
+via [expr {$cx + 5}] [expr {$cy - 16.0}] metal4 metal6
+rectangle m4 [expr {$cx + 5}] [expr {$cy - 16.15}] 212.15 [expr {$cy - 15.85}]
+set ycap [expr {$cy - 16.0}]
 
 # Cc under the bias stacks: out from the TopMetal1 plate, cz from Metal5 to rz
 set cx 108.0
@@ -420,6 +463,7 @@ rectangle m4 2.1 [expr {$railD - 0.5}] 3.1 71.4
 via 2.6 $railD metal1 metal4
 via 2.6 $railC metal1 metal4
 trunk vss 2.6 T
+trunk vss 212.0 T [list $ycap $ytap]
 trunk vh $xvh {C T} {7.6 69.9}
 trunk hd1 $xhd1 T 7.0
 trunk vbh $xvbh B 22.9
@@ -451,10 +495,11 @@ foreach key [array names reach] {
 pin vdd m1 0.8 $railB 1
 pin vss m1 2.4 $railD 2
 pin out m3 100.0 $track(C,out) 4
-pin fb m3 60.0 $track(T,fb) 5
+pin fb m3 170.0 $track(T,fb) 5
 pin vref m3 60.0 $track(T,vref) 6
 pin ib m3 [col xmb1 0] $track(C,ib) 7
 pin pz m3 110.0 $track(T,pz) 8
+pin holder_en m3 $xgate $track(T,holder_en) 9
 net_label vh m3 40.0 $track(T,vh)
 net_label ts m1 110.0 $railA
 net_label vbp m3 60.0 $track(B,vbp)

@@ -2,7 +2,8 @@
 // It is cycle-exact with rtl/achrun_ctrl.sv, including the two-stage synchronisers on trig and cmp.
 
 module achrun_ctrl_model #(
-    parameter int HOLD_CLOCKS = 37
+    parameter int HOLD_CLOCKS = 37,
+    parameter int GATE_CLOCKS = 400
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,7 +15,8 @@ module achrun_ctrl_model #(
     output logic       rd_en_b,
     output logic [7:0] code,
     output logic       ovf,
-    output logic       done
+    output logic       done,
+    output logic       holder_en
 );
 
     localparam int SETTLE_CLOCKS = 2;
@@ -85,6 +87,25 @@ module achrun_ctrl_model #(
                 RELEASING:
                     phase <= TRACKING;
             endcase
+        end
+    end
+
+    // The holder is off from the accepted trigger for GATE_CLOCKS clocks, and
+    // then until the channel is tracking again.
+    int gate_clocks;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            holder_en   <= 1'b1;
+            gate_clocks <= 0;
+        end else if (phase == TRACKING && trig_now && !trig_before) begin
+            holder_en   <= 1'b0;
+            gate_clocks <= 1;
+        end else if (!holder_en) begin
+            if (gate_clocks < GATE_CLOCKS)
+                gate_clocks <= gate_clocks + 1;
+            else if (phase == TRACKING)
+                holder_en <= 1'b1;
         end
     end
 

@@ -5,7 +5,7 @@ module achrun_ctrl_reset_tb;
 
     localparam int PERIOD = 25_000;
     localparam int CASES  = 12;
-    localparam int WIDTH  = 14;
+    localparam int WIDTH  = 15;
     localparam int AFTER_RELEASE = 4;
 
     logic rst_n = 1'b1;
@@ -26,16 +26,16 @@ module achrun_ctrl_reset_tb;
         wire        trig = (i % 2) == 1;
         wire        cmp  = ((i / 2) % 2) == 1;
         wire        clk  = (CLOCK == 0 || clock_started) ? clk_free : CLOCK == 2;
-        wire        track, track_b, rd_en, rd_en_b, ovf, done;
+        wire        track, track_b, rd_en, rd_en_b, ovf, done, holder_en;
         wire [7:0]  code;
 
         achrun_ctrl dut (
             .clk(clk), .rst_n(rst_n), .trig(trig), .cmp(cmp),
             .track(track), .track_b(track_b), .rd_en(rd_en), .rd_en_b(rd_en_b),
-            .code(code), .ovf(ovf), .done(done)
+            .code(code), .ovf(ovf), .done(done), .holder_en(holder_en)
         );
 
-        assign outputs[i] = {track, track_b, rd_en, rd_en_b, code, ovf, done};
+        assign outputs[i] = {track, track_b, rd_en, rd_en_b, code, ovf, done, holder_en};
     end
 
     int unknown_before, unknown_after, checks;

@@ -5,6 +5,7 @@ module achrun_ctrl_tb;
 
     localparam longint PERIOD      = 25_000;
     localparam int     HOLD_CLOCKS = 37;
+    localparam int     GATE_CLOCKS = 400;
     localparam longint SPACING     = 800 * PERIOD;
     localparam longint TRIG_WIDTH  = 2 * PERIOD;
     localparam longint NEVER       = 64'd1_000_000_000;
@@ -16,35 +17,40 @@ module achrun_ctrl_tb;
     localparam int IGNORE_CONVERSIONS  = 8;
     localparam int RESET_CASES         = 10;
     localparam int SPACING_CONVERSIONS = 30;
+    localparam int HOLDER_CONVERSIONS  = 12;
     localparam int RANDOM_CONVERSIONS  = 150;
     localparam int CONVERSIONS = SWEEP_CONVERSIONS + PHASE_CONVERSIONS + IGNORE_CONVERSIONS
-                               + 2 * RESET_CASES + SPACING_CONVERSIONS + RANDOM_CONVERSIONS;
-    localparam int MAX_CYCLES  = 400_000;
+                               + 2 * RESET_CASES + SPACING_CONVERSIONS + HOLDER_CONVERSIONS
+                               + RANDOM_CONVERSIONS;
+    localparam int MAX_CYCLES  = 800_000;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       trig = 1'b0;
     logic       cmp = 1'b1;
-    logic       track, track_b, rd_en, rd_en_b, ovf, done;
+    logic       track, track_b, rd_en, rd_en_b, ovf, done, holder_en;
     logic [7:0] code;
     logic       model_track, model_track_b, model_rd_en, model_rd_en_b, model_ovf, model_done;
+    logic       model_holder_en;
     logic [7:0] model_code;
 
     achrun_ctrl dut (
         .clk(clk), .rst_n(rst_n), .trig(trig), .cmp(cmp),
         .track(track), .track_b(track_b), .rd_en(rd_en), .rd_en_b(rd_en_b),
-        .code(code), .ovf(ovf), .done(done)
+        .code(code), .ovf(ovf), .done(done), .holder_en(holder_en)
     );
 
-    achrun_ctrl_model #(.HOLD_CLOCKS(HOLD_CLOCKS)) model (
+    achrun_ctrl_model #(.HOLD_CLOCKS(HOLD_CLOCKS), .GATE_CLOCKS(GATE_CLOCKS)) model (
         .clk(clk), .rst_n(rst_n), .trig(trig), .cmp(cmp),
         .track(model_track), .track_b(model_track_b), .rd_en(model_rd_en),
-        .rd_en_b(model_rd_en_b), .code(model_code), .ovf(model_ovf), .done(model_done)
+        .rd_en_b(model_rd_en_b), .code(model_code), .ovf(model_ovf), .done(model_done),
+        .holder_en(model_holder_en)
     );
 
-    wire [13:0] outputs       = {track, track_b, rd_en, rd_en_b, code, ovf, done};
-    wire [13:0] model_outputs = {model_track, model_track_b, model_rd_en, model_rd_en_b,
-                                 model_code, model_ovf, model_done};
+    wire [14:0] outputs       = {track, track_b, rd_en, rd_en_b, code, ovf, done, holder_en};
+    wire [14:0] model_outputs = {model_track, model_track_b, model_rd_en, model_rd_en_b,
+                                 model_code, model_ovf, model_done, model_holder_en};
+    localparam logic [14:0] IDLE = 15'b10_01_00000000_00_1;
 
     // Clock, rising edges at PERIOD / 2 + k PERIOD
     initial forever #(PERIOD / 2) clk = ~clk;
@@ -79,6 +85,18 @@ module achrun_ctrl_tb;
         return run_time(t_trig) + (expected_code(fall) + 1) * PERIOD;
     endfunction
 
+    // The holder goes off with the accepted trigger, and on again GATE_CLOCKS
+    // later or the second clock after done, whichever is later.
+    function automatic longint holder_off_time(longint t_trig);
+        return edge_after(t_trig) + 2 * PERIOD;
+    endfunction
+
+    function automatic longint holder_on_time(longint t_trig, longint fall);
+        longint gate_end = holder_off_time(t_trig) + GATE_CLOCKS * PERIOD;
+        longint release_end = done_time(t_trig, fall) + 2 * PERIOD;
+        return gate_end > release_end ? gate_end : release_end;
+    endfunction
+
     // Tallies
     int failures, cycle_checks, event_checks, conversions, resets;
     longint cycles;
@@ -98,7 +116,7 @@ module achrun_ctrl_tb;
     task automatic compare(string where);
         cycle_checks++;
         if (outputs !== model_outputs)
-            fail($sformatf("%s: outputs %b, model %b (track track_b rd_en rd_en_b code ovf done)",
+            fail($sformatf("%s: outputs %b, model %b (track track_b rd_en rd_en_b code ovf done holder_en)",
                            where, outputs, model_outputs));
     endtask
 
@@ -119,6 +137,7 @@ module achrun_ctrl_tb;
     // Output edges
     int     holds;
     longint t_hold, t_track_b, t_run, t_rd_en_b, t_stop, t_done, t_release;
+    longint t_holder_off, t_holder_on;
 
     always @(negedge track) begin
         holds++;
@@ -130,6 +149,8 @@ module achrun_ctrl_tb;
     always @(negedge rd_en)   t_stop = now();
     always @(posedge done)    t_done = now();
     always @(posedge track)   t_release = now();
+    always @(negedge holder_en) t_holder_off = now();
+    always @(posedge holder_en) t_holder_on = now();
 
     // $time is unsigned, so it is read as a signed count before any arithmetic
     function automatic longint now();
@@ -143,12 +164,15 @@ module achrun_ctrl_tb;
 
     // One conversion. The trigger rises at t_trig for `width`, the comparator
     // falls `fall` after the expected rise of rd_en (at once if that is past,
-    // never for NEVER), and a second trigger pulse may rise at t_extra.
+    // never for NEVER), and a second trigger pulse may rise at t_extra. The
+    // task returns once the holder is on again, unless holder_wait is cleared.
+    bit holder_wait = 1'b1;
+
     task automatic convert(longint t_trig, longint width, longint fall,
                            longint t_extra, longint extra_width);
-        longint hold_at, run_at, done_at, end_at;
+        longint hold_at, run_at, done_at, end_at, holder_off_at, holder_on_at;
         int     code_at, holds_before;
-        bit     ovf_at;
+        bit     ovf_at, holder_was_on;
         string  name;
 
         hold_at = hold_time(t_trig);
@@ -156,10 +180,13 @@ module achrun_ctrl_tb;
         done_at = done_time(t_trig, fall);
         code_at = expected_code(fall);
         ovf_at  = steps(fall) > 255;
+        holder_off_at = holder_off_time(t_trig);
+        holder_on_at  = holder_on_time(t_trig, fall);
         name    = $sformatf("trigger at %0d ps, cmp falls %0d ps after rd_en", t_trig, fall);
 
         wait_until(t_trig);
         holds_before = holds;
+        holder_was_on = holder_en;
         fork
             begin
                 trig = 1'b1;
@@ -181,6 +208,8 @@ module achrun_ctrl_tb;
         end_at = done_at + 3 * PERIOD;
         if (extra_width > 0)
             end_at = done_at + (HOLD_CLOCKS + 8) * PERIOD;
+        if (holder_wait && end_at < holder_on_at + PERIOD)
+            end_at = holder_on_at + PERIOD;
         wait_until(end_at);
 
         check(holds == holds_before + 1,
@@ -198,6 +227,13 @@ module achrun_ctrl_tb;
         check(done === 1'b1 && code === 8'(code_at) && ovf === ovf_at,
               $sformatf("%s: done %b code %0d ovf %b, expected code %0d ovf %b",
                         name, done, code, ovf, code_at, ovf_at));
+        if (holder_was_on)
+            check(t_holder_off == holder_off_at, $sformatf("%s: holder_en fell at %0d ps, expected %0d",
+                                                           name, t_holder_off, holder_off_at));
+        if (holder_wait)
+            check(t_holder_on == holder_on_at && holder_en === 1'b1,
+                  $sformatf("%s: holder_en rose at %0d ps, expected %0d",
+                            name, t_holder_on, holder_on_at));
 
         cmp = 1'b1;
         conversions++;
@@ -228,8 +264,7 @@ module achrun_ctrl_tb;
                 rst_n = 1'b0;
                 #1;
                 compare($sformatf("reset in %s", phase));
-                check({track, track_b, rd_en, rd_en_b, code, ovf, done} === 14'b10_01_00000000_00,
-                      $sformatf("reset in %s: outputs %b", phase, outputs));
+                check(outputs === IDLE, $sformatf("reset in %s: outputs %b", phase, outputs));
             end
         join
 
@@ -241,8 +276,7 @@ module achrun_ctrl_tb;
         repeat (HOLD_CLOCKS + 20) @(posedge clk);
         #(PERIOD / 2);
         check(holds == holds_after, $sformatf("reset in %s: a conversion started after release", phase));
-        check({track, track_b, rd_en, rd_en_b, code, ovf, done} === 14'b10_01_00000000_00,
-              $sformatf("reset in %s: outputs %b after release", phase, outputs));
+        check(outputs === IDLE, $sformatf("reset in %s: outputs %b after release", phase, outputs));
         resets++;
     endtask
 
@@ -342,6 +376,16 @@ module achrun_ctrl_tb;
         start = edge_after(now() + 5 * PERIOD) + 24_500;
         for (int i = 0; i < 10; i++)
             convert(start + i * SPACING, 8 * PERIOD, 254 * PERIOD + random_range(1, PERIOD - 1), 0, 0);
+
+        // Triggers while the holder is still off after a conversion, the last
+        // one left to run out
+        holder_wait = 1'b0;
+        for (int i = 0; i < HOLDER_CONVERSIONS; i++) begin
+            if (i == HOLDER_CONVERSIONS - 1)
+                holder_wait = 1'b1;
+            convert_after(random_range(3, 60), random_range(1, PERIOD - 1),
+                          random_fall(-PERIOD, 256 * PERIOD));
+        end
 
         // Random events
         for (int i = 0; i < RANDOM_CONVERSIONS; i++)

@@ -12,6 +12,8 @@ xstrip in sig 0 strip
 iq sig 0 dc 0 ac 1 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
 vtrk trk 0 dc {vdd}
 vrden rden 0 dc 0
+* holder off from the logic's accept of the trigger, 65 ns after it at this phase
+vhen hen 0 pwl(0 {vdd} {tq+65n} {vdd} {tq+65.1n} 0 {tq+10.065u} 0 {tq+10.0651u} {vdd})
 
 * The noise analysis runs its own operating point, which converges from these guesses alone at
 * every corner.

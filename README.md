@@ -14,7 +14,7 @@ trim. It follows the ASTRA strip channel, moved to 1.2 V low-voltage devices, ca
  iref 1 uA (bench) -- achrun_ref --> sink biases, vref_sh = vth + 1 uA x 50 kohm                                      |
  achrun_bias (beta multiplier, start-up) --> ib_csa, ib_fb, ib_shp, ib_cmp, vref_csa                                 |
  clk 40 MHz, trig, rst_n (bench) --> achrun_ctrl (SystemVerilog, sg13g2_stdcell) <-----------------------------------+
-                                     track, rd_en --> analog     code[7:0], ovf, done --> out
+                                     track, rd_en, holder_en --> analog   code[7:0], ovf, done --> out
 ```
 
 A charge makes the CSA output step up by Q/Cf. The shaper turns the step into a pulse that
