@@ -6,7 +6,10 @@ working concrete cases through it: headroom, range, stability and start-up at th
 the logic's sequence, the budgets and the CPU time of the longest run. Each fault found had to
 come with the case that shows it. A second reading of the plan added S1 and S2, and a reading of
 the first landed channel (its cells, benches and CI run, with block runs at one corner) added M1
-to M4. The table keeps the result; where a covering run is not built yet, the item stands in
+to M4. A reading of the whole built channel (its netlists, operating points, noise and
+waveforms, its layout and extraction, its verification and documents) added V1 to V5 and A1 to
+A4, and the review of the second peaking time's plan added F4, which bears on the 1 us mode too.
+The table keeps the result; where a covering run is not built yet, the item stands in
 signoff/pending.
 
 .. list-table::
@@ -131,3 +134,90 @@ signoff/pending.
      - Nodesets on the front end's slow nodes; the noise runs from a plain operating point,
        and the transient's baselines must lie within 1 mV of it.
      - enc at every corner
+   * - V1
+     - The datasheet asked for 40 us after an over-range event, but no run showed it: at ff_70c
+       the shaper output sat 2.8 mV low 30 us after 100 fC and 2.4 mV (0.9 LSB) low at 50 us,
+       and 8 fC events after it read 105 against 107. The item had been taken off
+       signoff/pending.
+     - high
+     - Mended with A1 and F4, so that an event 20 us after 100 fC reads as a lone one.
+     - overrange_recovery (project row, front end, every corner); make overrange at four
+       corners (doc/record/overrange.md)
+   * - A1
+     - While the CSA is clipped after 100 fC, the pole-zero replica fell about 1.5% short of the
+       reset current for the whole 40 to 50 us ramp, and the holder integrated the clipped
+       pulse. The replica pair ran at half the reset pair's current density, and the fold's
+       common gate sat on vref_csa, so the replica's drain was up to 177 mV away from the reset
+       pair's.
+     - medium
+     - The replica pair runs at the reset pair's density, the common gate has its own bias stack
+       that keeps the replica's drain near the CSA input, the ratio is set by the replica tail's
+       width, and the holder is off for 10 us from each trigger (F4).
+     - as V1
+   * - A2
+     - ENC was 674 e at ss_70c, of which about a quarter of the noise power was avoidable: the
+       bias generator, the CSA's bias mirrors and its vbn filter resistor, the pz fold's source
+       and sink, and R1.
+     - medium
+     - Filtered bias lines with larger capacitors (PMOS to vdd where a gate would leak), long
+       units in the bias generator, an input device twice as wide, a quieter fold, and a replica
+       ratio of 9.3 with C1 of 2.4 pF, which brings R1's share down. A ratio of 12 would have cost
+       the CSA's loop gain. The induced gate noise of xmk4 is the same with the kit's
+       non-quasi-static model (design note).
+     - enc_quiet (project row, at most 550 e at every corner); enc_breakdown for the datasheet
+   * - V2
+     - model_agreement passed with a broken model: the curvature term times five, the comparator
+       delay left out, or the comparator offset's or start step's sign flipped all stayed within
+       3 LSB at 8 fC.
+     - medium
+     - The model bench reads the channel's own run-down at 8 fC and compares the hold node as the
+       sink starts and as the comparator falls, and the count between, with the model's.
+     - model_start_level, model_fall_level and model_count (project rows); each break fails at
+       least one of them (doc/record/model_breaks.md)
+   * - V3
+     - The three attempts behind event_spacing_mismatch and crossing_spacing_ss_0c_1v32 had no
+       patch or recorded run.
+     - medium
+     - Each attempt is a patch in doc/attempts with its run in doc/record/attempts, made by
+       corners/record_attempt.sh on a clean copy of the commit that the patch names.
+     - signoff/pending cites the records; event_spacing_mismatch lists them as out_of_reach
+   * - A3
+     - Hold is referred to vssa through C_hold while vth comes from outside, so a millivolt
+       between vssa and vth's return moves the code.
+     - medium
+     - A steady offset is followed by vref_sh and the holder and moves the code by about 0.001
+       code per mV; an offset that changes after the hold instant moves it by 0.37 to 0.45 code
+       per mV. The datasheet states both and asks for vth returned to vssa on its own line.
+     - vth_return (bench for the datasheet, every corner)
+   * - A4
+     - The run-down reference's cascodes sat 60 mV below saturation at ff_70c and the sink units
+       only 12 to 24 mV above it, with the hold node at 0.30 V.
+     - low
+     - The sink's tail is held at vth/2 by an amplifier on the cascode gate, with weak-inversion
+       units and a second amplifier for the reference (after three attempts that did not, or did
+       at a cost in linearity).
+     - rundown_margin (project row, at least 20 mV at every corner); doc/attempts and
+       doc/record/attempts
+   * - V4
+     - peaking_time and code_from_bits accepted NaN samples.
+     - low
+     - Both refuse non-finite input.
+     - tests/test_measure.py, a test each
+   * - V5
+     - The flow script's worst-slack and violation reading had no tests, a recovery or removal
+       check of rst_n that read none was dropped silently, and four rows about the layout notes
+       stood on signoff/pending with nothing failing under them.
+     - low
+     - The reading is in functions with tests (unequal values in both orders, missing and
+       garbled reports); a missing check fails; the four rows left signoff/pending.
+     - tests/test_logic_flow.py
+   * - F4
+     - Full-scale events every 20 us need about 1.0 nA from the reset on average, which the
+       Krummenacher tail carries, but the holder slewed on every pulse and pulled back only
+       with its small-signal gm: after 40 events the 41st read 5 LSB low.
+     - high
+     - The logic takes the holder off for 10 us from each accepted trigger (holder_en), and the
+       holder's input sees the shaper output through two RC sections and a switch, so its gate
+       keeps the baseline while it is off.
+     - train_tail (project row, 41 events of 16 fC 20 us apart with the strip's leakage, every
+       corner)
