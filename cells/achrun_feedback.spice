@@ -14,7 +14,7 @@ xcib2 ib2 vdd cap_cmim w=28u l=28u m=6                           ; 7 pF in six u
 xmf3 ib3 ib2 vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1              ; one unit, about 1.7 nA into the tail diode
 xmf4 ib3 ib3 vss vss sg13_lv_nmos w=1u l=128u ng=1 m=4            ; tail diode, four units
 xmt tail ib3 vss vss sg13_lv_nmos w=1u l=128u ng=1 m=4             ; Krummenacher tail, 512 um2 for a 0.17 mV sigma
-xmtr tailr ib3 vss vss sg13_lv_nmos w=1.03u l=128u ng=1 m=36       ; replica tail, 9.3x: 3% wide units match C1 to the effective Cf
+xmtr tailr ib3 vss vss sg13_lv_nmos w=1.02u l=128u ng=1 m=36       ; replica tail, 9.3x: 2% wide units match C1 to the effective Cf (1.03u left 0.6 LSB after 100 fC at ss_70c)
 
 * Krummenacher pair
 xmk1 in vref tail vss sg13_lv_nmos w=1u l=33u ng=1 m=1            ; sinks from the input, fast path; small W/L lifts Vgs, 33 um2 against its offset

@@ -129,6 +129,7 @@ proc column {block device w l y0 pitch level kinds roles} {
 # Tail array: xmf4, xmt and xmtr, 1u/128u units, mirror symmetric about its centre. It grows
 # downwards from its top row, so the rest of the block keeps its place.
 set tail(x) 70.0
+set tail(rw) 1.02
 set tail(bottom) -22.4
 set tail(left) [expr {$tail(x) - 64}]
 set tail(right) [expr {$tail(x) + 64}]
@@ -138,7 +139,7 @@ set tail(tailr) [expr {$tail(left) - 3.0}]
 set half {R R R R T R R R R R D R R R R T R R R R R D}
 column tail sg13_lv_nmos 1 128 [expr {$tail(bottom) + 2.4}] 2.0 2 [concat X [lreverse $half] $half X] [list \
     X {tail_dummy# dummy} D [list xmf4_# diode $tail(ib3)] \
-    T [list xmt_# active $tail(tail)] R [list xmtr_# active $tail(tailr) 1.03]]
+    T [list xmt_# active $tail(tail)] R [list xmtr_# active $tail(tailr) $tail(rw)]]
 gatebar [expr {$tail(left) + 1.0}] 1 [expr {$tail(bottom) + 4.4}] 68.0
 rail p $tail(right) $tail(bottom) 73.98
 
