@@ -10,7 +10,7 @@ YOSYS ?= yosys
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL := build/ctrl
 
-.PHONY: all ctrl layout reduced main test clean crossings pedestal-200 overrange recovery plots
+.PHONY: all ctrl layout reduced main test clean crossings pedestal-200 overrange recovery plots enc-cdet
 
 all: ctrl layout reduced
 
@@ -99,6 +99,16 @@ recovery: $(RECOVERY_RUNS:%=$(RECORD)/recovery/%.md)
 	mkdir -p doc/record
 	{ echo "# Recovery runs: written by make recovery on commit $$(git rev-parse --short HEAD)"; \
 	  echo; cat $^; } > doc/record/recovery.md
+
+# ENC against the strip's capacitance at tt and at ff_70c, the worst corner of the enc row
+enc-cdet: all
+	mkdir -p doc/record $(RECORD)
+	signoff sim signoff/achrun.toml enc --corner tt,ff_70c --at cdet=2p,5p,10p,20p -j 2 \
+		--out $(RECORD)/runs/enc_cdet > $(RECORD)/enc_cdet.log 2>&1 || true
+	{ echo "# ENC against strip capacitance: written by make enc-cdet on commit $$(git rev-parse --short HEAD)"; \
+	  echo; echo "enc at tt and ff_70c, cdet 2, 5, 10 and 20 pF, extracted core"; echo; \
+	  grep "^enc " $(RECORD)/enc_cdet.log; } > doc/record/enc_cdet.md
+	test "$$(grep -c '^enc .*enc_e=' doc/record/enc_cdet.md)" = 8
 
 # Datasheet plots and their runs: the model bench at the four corners, and the transfer and block
 # power benches at tt, side by side with make -j6 plots

@@ -25,7 +25,7 @@ vrden rden 0 dc {vdd}
 vhen hen 0 dc {vdd}
 vforce hold 0 dc 0.5 ac 0
 
-.nodeset v(in)=0.82 v(xfb.filt)=0.97
+.nodeset v(in)=0.82 v(xfb.filt)=0.97 v(xshp.vh)=0.42
 
 .control
 save v(sh_out) v(cmp) v(vdd) i(vforce) v(vref_sh) v(vth) v(xshp.vh)
