@@ -110,9 +110,12 @@ enc-cdet: all
 	  grep "^enc " $(RECORD)/enc_cdet.log; } > doc/record/enc_cdet.md
 	test "$$(grep -c '^enc .*enc_e=' doc/record/enc_cdet.md)" = 8
 
-# Datasheet plots and their runs: the model bench at the four corners, and the transfer and block
-# power benches at tt, side by side with make -j6 plots
-PLOT_RUNS := model.tt model.ss_0c model.ss_70c model.ff_70c transfer.tt block_power.tt
+# Datasheet plots and their runs: the model bench at the four corners, the transfer and block
+# power benches at tt, the ENC by block at tt and ff_70c and the code against vth's return at the
+# four corners, side by side with make -j8 plots
+PLOT_RUNS := model.tt model.ss_0c model.ss_70c model.ff_70c transfer.tt block_power.tt \
+	enc_breakdown.tt enc_breakdown.ff_70c vth_return.tt vth_return.ss_0c vth_return.ss_70c \
+	vth_return.ff_70c
 
 plots: $(PLOT_RUNS:%=$(RECORD)/plots/%.md) model/plots.py
 	$(PYTHON) model/plots.py --runs $(RECORD)/runs/plots -o doc
