@@ -135,7 +135,11 @@ $(RECORD)/%.md: all
 		--out $(RECORD)/runs/$* > $(RECORD)/$*.log 2>&1; \
 	{ echo "$(basename $(*F)) at $(subst .,,$(suffix $(*F)))"; echo; \
 	  cat $(RECORD)/runs/$*/spec/table.md 2>/dev/null || echo "no table: see $(RECORD)/$*.log"; \
-	  grep "^$(basename $(*F)) " $(RECORD)/$*.log; echo; } > $@
+	  grep "^$(basename $(*F)) " $(RECORD)/$*.log; \
+	  log=$(RECORD)/runs/$*/spec/$(basename $(*F))/$(subst .,,$(suffix $(*F)))/run.log; \
+	  if [ -f $$log ]; then echo; echo "$(basename $(*F)) $(subst .,,$(suffix $(*F))), as the deck printed: $$(sed -n \
+	    's/^\([a-z][a-z0-9_]*\) = \([^ ]*\)$$/\1=\2/p' $$log | paste -sd, - | sed 's/,/, /g')"; fi; \
+	  echo; } > $@
 
 # The tests that CI runs
 test: ctrl

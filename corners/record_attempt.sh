@@ -43,6 +43,12 @@ mkdir -p "$(dirname "$out")"
     echo
     cat "$run/spec/table.md" 2>/dev/null || echo "no table: the run failed ($(tail -n 1 "$run.log"))"
     grep "^$bench " "$run.log" || true
+    # a run without samples: every figure that the deck printed, since signoff's line is cut short
+    if [ -f "$run/spec/$bench/$corner/run.log" ]; then
+      echo
+      echo "$bench $corner, as the deck printed: $(sed -n 's/^\([a-z][a-z0-9_]*\) = \([^ ]*\)$/\1=\2/p' \
+        "$run/spec/$bench/$corner/run.log" | paste -sd, - | sed 's/,/, /g')"
+    fi
     echo
   done
 } > "$out"
