@@ -187,7 +187,7 @@ been set by simulation with that in place. Once the holder was gated, a lone 16 
 The gate costs ten flip-flops (the 9-bit count and holder_en itself), and their clock load
 raises the logic's power over a 16 fC cycle from 17.4 to 29.8 uW at tt (power).
 
-.. list-table:: The 41st event of the train against the first (train, extracted core)
+.. list-table:: The 41st event of the train against the first (train, extracted core): always on, the holder before its gate (Design failures, Holder pulled down by a train of events); gated, CI's run
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -202,10 +202,15 @@ raises the logic's power over a 16 fC cycle from 17.4 to 29.8 uW at tt (power).
      - -5.78
      - -4.95
    * - train_tail_lsb, holder gated
-     - 0.18
-     - 0.13
-     - 0.17
-     - 0.21
+     - 0.22
+     - 0.19
+     - 0.27
+     - 0.22
+   * - CSA baseline before the 41st event against a lone one (mV)
+     - 1.6
+     - 10.6
+     - 4.8
+     - -5.1
 
 The CSA's cascode headroom
 --------------------------

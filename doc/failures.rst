@@ -419,3 +419,22 @@ Model agreement passing broken models
    node stands as the sink starts and as the comparator falls, and the count between, each
    against the model's (model_start_level, model_fall_level, model_count). Each break fails one
    of them at three or four corners (doc/record/model_breaks.md).
+
+Over-range and the 20 us tail at the slow corners after the holder's gate
+   CI's run of commit 2307c50 failed two rows: the shaper output 20 us after 100 fC sat 0.61 LSB
+   high at ss_70c (overrange_recovery), and two of 40 mismatch samples lay outside 0.5 LSB at the
+   hold instant 20 us after 16 fC, the worst 0.54 LSB at ss_0c (event_spacing_mismatch_20us). C1 had been made
+   1.8% larger for the gated holder with the figures at tt, which put the replica's current a
+   little over the reset's at the slow corners. The replica's tail units went from 1.03 to
+   1.02 um wide (1% less replica current). In a whole run of commit 6ff1a2c here the over-range
+   figure is -0.24, -0.40, +0.17 and -0.23 LSB at tt, ss_0c, ss_70c and ff_70c, and the 20 us
+   tail -0.42 to 0.40 LSB over the 40 samples; ENC, peaking and the held amplitude did not move.
+
+Pedestal run on an unsettled operating point
+   In the same run one mismatch sample of 20 at ss_0c and 1.08 V read a pedestal of -19.8 LSB
+   against 23 to 25 for the others, and lv_pedestal_sigma failed at 9.9 LSB. ngspice's op had
+   fallen back to its transient op and stopped with the holder's vh at 0 V and the shaper
+   output 101 mV below vref_sh, which is no equilibrium: a transient from that point brings vh
+   back to 0.392 V and the shaper output to 0.3545 V within 200 us. The pedestal bench now has
+   a nodeset of 0.42 V on vh, as it has on the slow input and filter nodes, and the same sample
+   then reads 25.4 LSB from its own op.

@@ -20,10 +20,10 @@ trim. It follows the ASTRA strip channel, moved to 1.2 V low-voltage devices, ca
 A charge makes the CSA output step up by Q/Cf. The shaper turns the step into a pulse that
 peaks about 1.0 us later at the hold node, the logic holds it 39 to 40 clocks after the trigger,
 and a 400 nA sink runs the 4 pF hold capacitor down while an 8-bit counter runs, until the
-comparator sees the threshold vth. The baseline sits 50 mV above vth, so 0 fC reads 19 to
-28 codes over the corners. Events must be at least 20 us apart, and 40 us after an over-range
-event. The CSA, its feedback and the
-shaper are drawn in Magic, and every bench of the channel simulates their extraction.
+comparator sees the threshold vth. The baseline sits 50 mV above vth, so 0 fC reads 20 to
+28 codes over the corners. Events must be at least 20 us apart, after an over-range event too,
+and full-scale events every 20 us with the strip's leakage keep their code. The CSA, its feedback
+and the shaper are drawn in Magic, and every bench of the channel simulates their extraction.
 doc/datasheet.rst gives the pins, conditions and figures, doc/design_note.rst explains the
 design, doc/design_review.rst the reviews, doc/corners.rst the crossings and the long recorded
 runs, and doc/failures.rst the design failures met so far.

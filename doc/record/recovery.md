@@ -1,26 +1,26 @@
-# Recovery runs: written by make recovery on commit d217cd0
+# Recovery runs: written by make recovery on commit 8387408
 
 recovery at tt
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-recovery tt: base=0.34874, offset=-2.6353..-0.2674, shaper_offset_10us_mv=-0.2674, shaper_offset_20us_mv=-2.6353, shaper_offset_30us_mv=-2.5219, shaper_offset_50us_mv=-0.70359, shaper_offset_100us_mv=-0.94024, shaper_offset_200us_mv=-0.37981, shaper_offset_400us_mv=-0.27755, last=3.2653e-05, recovery_us=30.652, csa_settled=0.0020063, powerup_csa_us=2006.3, sh_settled=0.0062298, powerup_shaper_us=6229.8, shaper_end_mv=1.8367e-06
+recovery tt: base=0.34875, offset=-0.43941..1.5735, shaper_offset_10us_mv=1.433, shaper_offset_20us_mv=-0.43941, shaper_offset_30us_mv=0.18559, shaper_offset_50us_mv=1.5735, shaper_offset_100us_mv=0.0051974, shaper_offset_200us_mv=-0.06545, shaper_offset_400us_mv=-0.040974, last=1.1583e-05, recovery_us=9.583, csa_settled=0.0021821, powerup_csa_us=2182.1, sh_settled=0.0063243, powerup_shaper_us=6324.3, shaper_end_mv=0.00089818
 
 recovery at ss_0c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-recovery ss_0c: base=0.35375, offset=-1.2865..8.5414, shaper_offset_10us_mv=8.5414, shaper_offset_20us_mv=-1.0683, shaper_offset_30us_mv=-1.2865, shaper_offset_50us_mv=-1.1569, shaper_offset_100us_mv=-0.59303, shaper_offset_200us_mv=-0.3978, shaper_offset_400us_mv=-0.32295, last=1.336e-05, recovery_us=11.36, csa_settled=0.0025752, powerup_csa_us=2575.2, sh_settled=0.0084915, powerup_shaper_us=8491.5, shaper_end_mv=3.9574e-05
+recovery ss_0c: base=0.35367, offset=-0.86726..9.0157, shaper_offset_10us_mv=9.0157, shaper_offset_20us_mv=-0.86726, shaper_offset_30us_mv=-0.6483, shaper_offset_50us_mv=0.090418, shaper_offset_100us_mv=0.4758, shaper_offset_200us_mv=-0.035678, shaper_offset_400us_mv=-0.026735, last=1.3409e-05, recovery_us=11.409, csa_settled=0.0034623, powerup_csa_us=3462.3, sh_settled=0.0093955, powerup_shaper_us=9395.5, shaper_end_mv=0.0074726
 
 recovery at ss_70c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-recovery ss_70c: base=0.35356, offset=-0.68002..12.861, shaper_offset_10us_mv=12.861, shaper_offset_20us_mv=1.5505, shaper_offset_30us_mv=0.74014, shaper_offset_50us_mv=0.32047, shaper_offset_100us_mv=-0.68002, shaper_offset_200us_mv=-0.61864, shaper_offset_400us_mv=-0.49083, last=1.6763e-05, recovery_us=14.763, csa_settled=0.0017249, powerup_csa_us=1724.9, sh_settled=0.0074058, powerup_shaper_us=7405.8, shaper_end_mv=0.00083194
+recovery ss_70c: base=0.35366, offset=-0.10852..12.199, shaper_offset_10us_mv=12.199, shaper_offset_20us_mv=0.12879, shaper_offset_30us_mv=0.16113, shaper_offset_50us_mv=1.2564, shaper_offset_100us_mv=0.3042, shaper_offset_200us_mv=-0.10852, shaper_offset_400us_mv=-0.081213, last=1.4706e-05, recovery_us=12.706, csa_settled=0.0022594, powerup_csa_us=2259.4, sh_settled=0.0078221, powerup_shaper_us=7822.1, shaper_end_mv=0.0023143
 
 recovery at ff_70c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-recovery ff_70c: base=0.34227, offset=-5.8346..-0.21714, shaper_offset_10us_mv=-5.5671, shaper_offset_20us_mv=-5.8346, shaper_offset_30us_mv=-2.8049, shaper_offset_50us_mv=-2.3801, shaper_offset_100us_mv=-0.48576, shaper_offset_200us_mv=-0.32845, shaper_offset_400us_mv=-0.21714, last=3.2533e-05, recovery_us=30.533, csa_settled=0.0011044, powerup_csa_us=1104.4, sh_settled=0.0041445, powerup_shaper_us=4144.5, shaper_end_mv=0.0020789
+recovery ff_70c: base=0.34277, offset=-1.4836..1.5432, shaper_offset_10us_mv=-1.4836, shaper_offset_20us_mv=-0.39661, shaper_offset_30us_mv=1.5432, shaper_offset_50us_mv=1.0816, shaper_offset_100us_mv=-0.079196, shaper_offset_200us_mv=-0.054804, shaper_offset_400us_mv=-0.037416, last=9.7183e-06, recovery_us=7.7183, csa_settled=0.0011706, powerup_csa_us=1170.5, sh_settled=0.0040481, powerup_shaper_us=4048.1, shaper_end_mv=0.0014477
 
