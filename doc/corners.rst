@@ -50,8 +50,12 @@ two crossings that the block benches show worst.
      - 1.08 V
      - 70 C
 
-The run of commit 5332fca gave these figures (worst over a row's strips, supply ramps or
-samples). A figure that misses its row is marked with an asterisk.
+The run of commit 8387408 gave these figures (doc/record/crossings.md, extracted core; worst over
+a row's strips, supply ramps or samples). A figure that misses its row is marked with an
+asterisk. corners/tables.py writes this table and the two below from the records. signoff left
+vref_sh_quiet unjudged at four crossings, where vref_sh moved by about 2 uV and it took the
+figure for one printed without its unit; the table gives the figure that the bench printed
+there, and the channel's configuration now states that the peaking bench prints it in mV.
 
 .. list-table::
    :header-rows: 1
@@ -65,95 +69,102 @@ samples). A figure that misses its row is marked with an asterisk.
      - sf_70c_1v08
      - unit
    * - csa_phase_margin (at least 55)
-     - 83.1
-     - 82.7
+     - 83.0
      - 81.9
-     - 82.4
-     - 83.7
+     - 81.1
+     - 81.8
+     - 83.2
      - deg
    * - csa_cascode_margin (at least 0)
-     - 81.7
-     - 90.3
-     - 66.3
-     - 65.3
-     - 79.8
+     - 88.0
+     - 141.8
+     - 73.7
+     - 84.0
+     - 103.2
      - mV
    * - csa_loop_gain_1mhz (at least 6)
-     - 8.28
-     - 8.64
-     - 9.30
-     - 8.83
-     - 8.68
+     - 6.91
+     - 6.59
+     - 8.20
+     - 7.31
+     - 7.23
      - dB
    * - shaper_phase_margin (at least 55)
-     - 63.2
-     - 63.8
-     - 63.5
-     - 63.3
      - 64.3
+     - 65.0
+     - 64.1
+     - 64.2
+     - 65.4
      - deg
-   * - peaking_time (0.7 to 1.3)
-     - 0.825
-     - 1.182
-     - 1.161
-     - 0.984
-     - 0.994
+   * - peaking_time (at least 0.7, at most 1.3)
+     - 0.831
+     - 1.199
+     - 1.168
+     - 0.993
+     - 1.002
      - us
    * - vref_sh_quiet (at most 0.1)
-     - 0.054
-     - 0.079
-     - 0.068
-     - 0.067
-     - 0.071
+     - 0.0066
+     - 0.0017 (printed)
+     - 0.0018 (printed)
+     - 0.0020 (printed)
+     - 0.0020 (printed)
      - mV
-   * - held_linearity_8fc (within 0.5)
-     - -0.016
-     - -0.220
-     - -0.132
-     - -0.144
-     - -0.417
+   * - held_linearity_8fc (at least -0.5, at most 0.5)
+     - -0.011
+     - -0.177
+     - -0.032
+     - -0.117
+     - -0.426
      - LSB
-   * - enc (at most 900; stretch 700)
-     - 570
-     - 690
-     - 594
-     - 580
-     - 656
+   * - enc (at most 900)
+     - 458
+     - 565
+     - 470
+     - 467
+     - 528
+     - e
+   * - enc_quiet (at most 550)
+     - 458
+     - 565 *
+     - 470
+     - 467
+     - 528
      - e
    * - lv_pedestal_sigma, 20 samples (at most 2)
-     - 0.72
-     - 1.06
-     - 0.89
+     - 0.70
      - 0.81
-     - 0.84
+     - 0.85
+     - 0.72
+     - 0.79
      - LSB
    * - hold_droop (at most 0.5)
      - 0.0009
-     - 0.035
+     - 0.0353
      - 0.0014
      - 0.0045
-     - 0.020
+     - 0.0202
      - LSB
    * - bias_startup (at most 20)
-     - 4.96
-     - 6.61
-     - 3.63
-     - 4.92
-     - 6.00
+     - 5.34
+     - 6.13
+     - 4.62
+     - 4.44
+     - 6.11
      - us
-   * - event_spacing_mismatch, 10 us, 20 samples (within 0.5)
-     - 0.86 *
-     - 0.80 *
-     - 0.73 *
-     - 0.83 *
-     - 0.69 *
+   * - event_spacing_mismatch, 10 us, 20 samples (at least -0.5, at most 0.5)
+     - 0.74 *
+     - 0.68 *
+     - 0.92 *
+     - 0.66 *
+     - 0.65 *
      - LSB
-   * - event_spacing_mismatch_20us, 20 samples (within 0.5)
-     - 0.30
-     - -0.46
-     - -0.60 *
-     - -0.33
-     - -0.27
+   * - event_spacing_mismatch_20us, 20 samples (at least -0.5, at most 0.5)
+     - 0.42
+     - -0.31
+     - -0.41
+     - 0.37
+     - 0.38
      - LSB
 
 The block benches show ss_fastrc_0c (earliest peak, largest step) and ff_slowrc_70c_1v08 (latest
@@ -174,35 +185,41 @@ converts at those two:
    * - ss_fastrc_0c
      - 20
      - 42
-     - 64
-     - 108
-     - 195
-     - 175
+     - 63
+     - 107
+     - 193
+     - 173
      - 0
    * - ff_slowrc_70c_1v08
      - 27
      - 49
      - 72
-     - 118
-     - 208
-     - 181
+     - 116
+     - 205
+     - 178
      - 0
 
 Every transfer row holds at both.
 
-Two cases failed at the crossings:
+Two cases fail at the crossings:
 
 - The tail 10 us after a 16 fC event misses at every crossing, as it does at the slow locked
   corners, for the reasons in the design note; the row is listed in signoff/pending.
-- At ss, 1.32 V, 0 C one sample of 20 leaves -0.60 LSB 20 us after a 16 fC event, against 0.5 LSB;
-  at the locked slow corners every sample holds. It is listed in signoff/pending with its
-  figure. Three attempts at that crossing, on the reset's and the shaper's bias currents and on
-  the replica pair's area, came no closer than -0.58 LSB (doc/failures.rst).
+- The quieter front end's ENC, at most 550 e at the locked corners, is 565 e at ff, slow
+  passives, 1.08 V and 70 C, where the longer R C of the shaper and the slower reset both add
+  noise. The specification's 900 e and its stretch goal of 700 e hold there. It is listed in
+  signoff/pending with its figure.
+
+The case at ss, 1.32 V, 0 C that an earlier run of commit 5332fca found (one sample of 20 at
+-0.60 LSB 20 us after 16 fC) now holds: -0.41 to 0.39 LSB over the 20 samples, since the
+replica's tail units are 1.02 um wide (Design failures, Over-range and the 20 us tail at the
+slow corners after the holder's gate). The three attempts that were recorded at that crossing
+stay in doc/record/attempts (Design failures, Tail at ss, 1.32 V, 0 C).
 
 One case was found and mended in an earlier crossing run of the same benches: vref_sh moved by
 0.1002 mV at ff_slowrc_70c_1v08, against 0.1 mV, through the shaper's vref track beside fb and
-hts (doc/failures.rst). The crossings configuration keeps that case as the row vref_sh_quiet at
-that corner.
+hts (Design failures). The row vref_sh_quiet, on the peaking bench, runs at every crossing and
+every locked corner; it is now a few uV everywhere.
 
 Pedestal over 200 samples
 -------------------------
@@ -238,7 +255,8 @@ Over-range recovery
 
 ``make overrange`` runs the whole channel (corners/overrange.toml) with a trigger every 10 us:
 8 fC alone, no charge, 100 fC, no charge, then 8 fC 20 us after the 100 fC event (the minimum
-event spacing) and 8 fC again 10 us later. Codes are read 9 us after each trigger.
+event spacing) and 8 fC again 10 us later. Codes are read 9 us after each trigger. The run of
+commit b8064f1 (doc/record/overrange.md, extracted core) gave:
 
 .. list-table::
    :header-rows: 1
@@ -250,40 +268,58 @@ event spacing) and 8 fC again 10 us later. Codes are read 9 us after each trigge
      - 0 fC, 10 us after
      - 8 fC, 20 us after
      - 8 fC, 30 us after
-     - shaper offset 10 and 19 us after
+     - shaper within half a step after (us)
+   * - tt
+     - 114
+     - 24
+     - 255, ovf set
+     - 24
+     - 115
+     - 115
+     - 11.8
    * - ss_0c
-     - 119
-     - 28
+     - 118
+     - 29
      - 255, ovf set
      - 30
-     - 120
      - 119
-     - 8.8 and -1.3 mV
-   * - ff_70c
-     - 107
-     - 19
+     - 119
+     - 11.9
+   * - ss_70c
+     - 117
+     - 29
      - 255, ovf set
-     - 17
-     - 105
-     - 105
-     - -5.4 and -6.6 mV
+     - 32
+     - 117
+     - 118
+     - 17.0
+   * - ff_70c
+     - 106
+     - 20
+     - 255, ovf set
+     - 19
+     - 106
+     - 106
+     - 16.6
 
-100 fC reads 255 with ovf set at both corners, and the logic converts every later event, so no
-state sticks. The CSA output clips at 0.75 V (ss_0c) and 0.93 V (ff_70c). At ss_0c the shaper
-output is back within about half a step (1.25 mV) 19 us after the charge, and the later 8 fC
-codes lie within one code of the lone event's. At ff_70c the shaper output still sits 6.6 mV
-(about 2.6 steps) below its baseline 19 us after the charge, and both later 8 fC events read
-two codes low, so the recovery there is longer than 20 us. That is a design failure
-(doc/failures.rst). It is not mended; the recovery runs below measure it, and the datasheet asks
-for 40 us after an over-range event.
+100 fC reads 255 with ovf set at every corner, and the logic converts every later event, so no
+state sticks. The 8 fC events 20 and 30 us after it read within one code of the lone one at
+every corner (one code high at tt and ss_0c, the same at ff_70c, the same and one high at
+ss_70c), which is the code's own quantisation; the front end's row overrange_recovery puts the
+shaper output -0.40 to 0.17 LSB from its baseline at that hold instant. The last column is the
+last time after the 100 fC charge that the shaper output is more than half a nominal step
+(1.25 mV) from its baseline. An earlier run of commit 5332fca read the later 8 fC events two
+codes low at ff_70c (Design failures, Over-range recovery at ff_70c); the replica that follows
+the clipped ramp mended it.
 
 Recovery and power-up
 ---------------------
 
 ``make -j4 recovery`` runs bench/recovery.spice (corners/recovery.toml) at CI's four corners on
-commit d217cd0. The front end tracks 100 fC from its operating point for 420 us, then powers up
-from a 10 us supply ramp and runs for 60 ms. The strip's leakage is a 0.2 nA source in this deck,
-because its diode stopped the power-up run (doc/failures.rst).
+commit 8387408 (doc/record/recovery.md, extracted core). The front end tracks 100 fC from its
+operating point for 420 us with the holder off for 10 us from the trigger, as the logic does,
+then powers up from a 10 us supply ramp and runs for 60 ms. The strip's leakage is a 0.2 nA
+source in this deck, because its diode stopped the power-up run (Design failures).
 
 .. list-table::
    :header-rows: 1
@@ -293,23 +329,23 @@ because its diode stopped the power-up run (doc/failures.rst).
      - recovery to one step (us)
      - power-up, shaper within one step (ms)
    * - tt
-     - -0.3, -2.6, -2.5, -0.7
-     - 30.7
-     - 6.2
+     - 1.4, -0.4, 0.2, 1.6
+     - 9.6
+     - 6.3
    * - ss_0c
-     - 8.5, -1.1, -1.3, -1.2
+     - 9.0, -0.9, -0.6, 0.1
      - 11.4
-     - 8.5
+     - 9.4
    * - ss_70c
-     - 12.9, 1.6, 0.7, 0.3
-     - 14.8
-     - 7.4
+     - 12.2, 0.1, 0.2, 1.3
+     - 12.7
+     - 7.8
    * - ff_70c
-     - -5.6, -5.8, -2.8, -2.4
-     - 30.5
-     - 4.1
+     - -1.5, -0.4, 1.5, 1.1
+     - 7.7
+     - 4.0
 
-The recovery at tt and ff_70c lasts as long as the reset takes to discharge the clipped CSA
-output, about 40 us, so the datasheet asks for 40 us between an over-range event and the next
-one. Power-up settling is set by the reset charging the strip node with its sub-nA current and
-then by the baseline holder, and lies under 10 ms at every corner.
+The shaper output is back within one step (2.5 mV) of its baseline 7.7 to 12.7 us after 100 fC,
+and at most 0.9 mV from it 20 us after, where the next event may come. Power-up settling is set
+by the reset charging the strip node with its sub-nA current and then by the baseline holder,
+and lies under 10 ms at every corner.

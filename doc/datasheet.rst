@@ -34,7 +34,8 @@ Pins
      - 1 uA reference current into the pin; it sets the run-down current and the pedestal
    * - vth
      - input
-     - comparator threshold, 0.30 V through at most 1 kohm; the baseline sits 50 mV above it
+     - comparator threshold, 0.30 V through at most 1 kohm; the baseline sits 50 mV above it.
+       Its source must return to vssa by its own line (Threshold return, below)
    * - clk
      - input
      - 40 MHz clock
@@ -91,7 +92,8 @@ Operating conditions
      -
    * - event spacing
      - at least 20 us
-     - at least 40 us after an over-range event
+     - after an over-range event too; full-scale events every 20 us with the strip's leakage
+       are a sustained rate that holds
 
 Conversion
 ----------
@@ -104,16 +106,18 @@ time from the rise of rd_en to the comparator's fall and T is 25 ns. A conversio
 about 1.05 us plus 257 clocks, 7.5 us, and a trigger during a conversion is ignored.
 
 The logic also takes the shaper's baseline holder off from the accepted trigger for 400 clocks
-(10 us), or until the conversion has ended if that is later, so that a train of full-scale
-events keeps its baseline. Of 41 events of 16 fC 20 us apart with the strip's leakage, the last
-is held 0.13 to 0.21 LSB above the first over the four corners (train, extracted core).
+(10 us), or until the conversion has ended if that is later, through an internal line
+holder_en, so that a train of full-scale events keeps its baseline. Of 41 events of 16 fC 20 us
+apart with the strip's leakage, the last is held 0.19 to 0.27 LSB above the first over the four
+corners (train_tail, front end with the extracted core, CI's run), so full-scale events every
+20 us are a sustained rate that the channel holds.
 
 .. image:: transfer_curve.png
    :alt: Model code against charge at tt with the five codes of the transfer bench on the transistors
 
 The model line is the error model at tt; the points are the codes of the whole channel on the
-transistors with the extracted core, 24, 47, 70, 115 and 207 for 0, 2, 4, 8 and 16 fC (transfer
-bench at tt). Both come from ``make plots`` on commit 32cce91 (doc/record/plots.md).
+transistors with the extracted core, 24, 46, 69, 114 and 205 for 0, 2, 4, 8 and 16 fC (transfer
+bench at tt). Both come from ``make plots`` on commit 75748a8 (doc/record/plots.md).
 
 Results
 -------
@@ -328,7 +332,7 @@ synchroniser adds two counts. The code noise is the ENC carried through the held
 run-down step. The INL is taken against the straight line through the 0 and 16 fC ends of the
 model's code before rounding, in steps of 0.25 fC.
 
-.. list-table:: Model parameters and figures (make plots on commit 32cce91, extracted core)
+.. list-table:: Model parameters and figures (make plots on commit 75748a8, extracted core)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -338,77 +342,78 @@ model's code before rounding, in steps of 0.25 fC.
      - ss_70c
      - ff_70c
    * - peaking time (us)
-     - 0.98
+     - 0.99
      - 1.19
      - 1.20
-     - 0.81
+     - 0.82
    * - held gain (mV/fC)
-     - 28.2
-     - 25.4
-     - 25.1
-     - 30.0
+     - 27.7
+     - 24.9
+     - 24.6
+     - 29.4
    * - comparator offset (mV)
-     - -0.55
-     - -0.95
-     - -1.05
-     - -0.05
+     - -0.57
+     - -0.97
+     - -1.07
+     - -0.06
    * - comparator delay (ns)
      - 55
      - 62
      - 61
      - 51
    * - run-down step, one LSB (mV)
-     - 2.46
-     - 2.24
-     - 2.24
-     - 2.73
+     - 2.45
+     - 2.23
+     - 2.23
+     - 2.72
    * - step as the sink is switched in (mV)
-     - -1.03
-     - -1.12
-     - -1.29
-     - -0.45
+     - -0.80
+     - -1.01
+     - -1.13
+     - -0.16
    * - ENC (e)
-     - 613
-     - 592
-     - 675
-     - 660
+     - 492
+     - 469
+     - 534
+     - 550
    * - code noise (LSB rms)
-     - 1.12
-     - 1.08
-     - 1.21
-     - 1.16
+     - 0.89
+     - 0.84
+     - 0.95
+     - 0.95
    * - model code for 0 fC
      - 23
      - 28
-     - 27
-     - 18
+     - 28
+     - 19
    * - model code for 8 fC
-     - 115
-     - 119
-     - 117
-     - 107
-   * - transistor code for 8 fC
-     - 116
-     - 119
+     - 114
      - 118
-     - 107
+     - 116
+     - 106
+   * - transistor code for 8 fC
+     - 114
+     - 118
+     - 117
+     - 106
    * - model span for 16 fC (codes)
-     - 184
      - 182
-     - 181
-     - 177
+     - 180
+     - 178
+     - 174
    * - model INL (LSB)
-     - 0.21
-     - 0.31
-     - 0.31
-     - 0.32
+     - 0.15
+     - 0.28
+     - 0.28
+     - 0.26
 
 .. image:: model_inl.png
-   :alt: Model INL against charge at the four corners, a bow of 0.2 to 0.3 LSB at mid-scale
+   :alt: Model INL against charge at the four corners, a bow of 0.15 to 0.28 LSB at mid-scale
 
 The INL is the held value's curvature, largest at mid-scale. The run-down is taken as straight;
-its fit leaves at most 0.47 mV (0.2 LSB) of residual, which the model does not carry. The droop
-with the sink steered away is below 0.002 LSB per microsecond at every corner.
+its fit leaves at most 0.24 mV (0.1 LSB) of residual, which the model does not carry. The droop
+with the sink steered away is below 0.0011 LSB per microsecond at every corner (make plots on
+commit 75748a8).
 
 Shaped pulse
 ------------
@@ -416,25 +421,101 @@ Shaped pulse
 .. image:: shaped_pulse.png
    :alt: Hold node against time after an 8 fC charge at the four corners, peaking at 0.8 to 1.2 us
 
-The hold node tracks the shaper output for 8 fC at the four corners (model bench, extracted
-core). The hold instant, 0.975 to 1.000 us after the trigger, lies within 2.5% of the peak at
-every corner.
+The hold node tracks the shaper output for 8 fC at the four corners (model bench in make plots
+on commit 75748a8, extracted core). The held value lies within 1.9% of the peak at every corner
+(peaking, CI's run).
 
 Noise
 -----
 
-The ENC is 591 to 674 e over the corners with a 10 pF strip and 0.2 nA of leakage (enc bench,
-extracted core). ngspice has no periodic noise analysis, so this is an estimate from .noise of
-the front end while tracking, divided by the charge gain at the peak. The hold switch's kT/C
-noise on 4 pF (32 uV) and the comparator's noise are not in it. At the held gain this is 1.1 to
-1.2 LSB rms of code noise, and the pedestal sigma over mismatch is 0.90 LSB.
+The ENC is 491, 468, 533 and 549 e at tt, ss_0c, ss_70c and ff_70c with a 10 pF strip and
+0.2 nA of leakage (enc, extracted core, CI's run), under the specification's 900 e, its stretch
+goal of 700 e and the project's 550 e (enc_quiet). At the crossing of ff transistors with slow
+passives at 1.08 V and 70 C it is 565 e (make crossings), which misses the 550 e and is listed
+in signoff/pending. ngspice has no periodic noise analysis, so this is an estimate from .noise
+of the front end while tracking, divided by the charge gain at the peak. The hold switch's kT/C
+noise on 4 pF (32 uV) and the comparator's noise are not in it. At the held gain this is 0.84 to
+0.95 LSB rms of code noise (model).
+
+.. list-table:: ENC by block and by main device, root-sum-square shares (enc_breakdown in make plots on commit 75748a8, extracted core)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - share (e)
+     - tt
+     - ff_70c
+   * - achrun_csa
+     - 355
+     - 407
+   * - of which the input device xm1
+     - 288
+     - 336
+   * - of which the fold sink xm2
+     - 170
+     - 189
+   * - achrun_feedback
+     - 237
+     - 278
+   * - of which the reset (xmk4 156 and 188, xmt 101 and 119)
+     - 203
+     - 241
+   * - of which the pz fold's source, sink and the replica
+     - 77, 65, 68
+     - 85, 72, 81
+   * - achrun_shaper
+     - 212
+     - 213
+   * - of which R1
+     - 137
+     - 140
+   * - of which the amplifier
+     - 124
+     - 122
+   * - achrun_ref
+     - 76
+     - 68
+   * - strip (leakage shot noise and its diode)
+     - 71
+     - 75
+   * - achrun_bias
+     - 57
+     - 56
+   * - total
+     - 491
+     - 549
+
+.. list-table:: ENC against the strip's capacitance (make enc-cdet on commit 75748a8, extracted core)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - corner
+     - 2 pF
+     - 5 pF
+     - 10 pF
+     - 20 pF
+   * - tt
+     - 348
+     - 392
+     - 491
+     - 730
+   * - ff_70c, the worst corner at 10 pF
+     - 387
+     - 437
+     - 549
+     - 817
+
+Between 10 and 20 pF the ENC grows by about 24 e/pF at tt and 27 e/pF at ff_70c, the series
+noise of the input device on the larger input capacitance.
 
 Power
 -----
 
-The channel takes 177.7 uW at tt over a 16 fC conversion cycle, 160.4 uW analog and 17.4 uW logic
-(power bench in CI's run, logic as kit transistors). The analog power by block is the quiescent
-power at tt while tracking (block_power bench in make plots on commit 32cce91).
+The channel takes 188.8 uW at tt over a 16 fC conversion cycle, 159.0 uW analog and 29.8 uW
+logic (power bench in CI's run, logic as kit transistors), within the specification's 240 uW.
+The logic's ten flip-flops that hold the baseline holder off after each trigger raised it from
+17.4 uW; before the front end was made quieter the channel took 177.7 uW, and the 188.8 uW is
+listed in signoff/pending against that aim. The analog power by block is the quiescent power at
+tt while tracking (block_power in make plots on commit 75748a8).
 
 .. list-table::
    :header-rows: 1
@@ -444,34 +525,34 @@ power at tt while tracking (block_power bench in make plots on commit 32cce91).
      - power (uW)
      - netlist
    * - achrun_csa
-     - 92.3
+     - 88.2
      - extracted
    * - achrun_shaper, with its reference buffer and baseline holder
-     - 49.3
+     - 50.7
      - extracted
    * - achrun_bias
-     - 12.7
+     - 13.9
      - schematic
    * - achrun_comp
      - 3.6
      - schematic
    * - achrun_ref
-     - 2.4
+     - 2.3
      - schematic
    * - achrun_rundown
-     - 0.5
+     - 0.6
      - schematic
    * - achrun_feedback
-     - 0.07
+     - 0.10
      - extracted
    * - achrun_sh
      - 0.0
      - schematic
    * - analog total
-     - 160.8
+     - 159.4
      -
    * - achrun_ctrl (16 fC cycle)
-     - 17.4
+     - 29.8
      - kit transistors
 
 The reference current is supplied from outside and is not counted.
@@ -487,16 +568,16 @@ Area
      - area (um^2)
      - source
    * - achrun_csa
-     - 13076 (171 x 76 um)
-     - drawn, CI's run
+     - 25516 (171 x 149 um)
+     - drawn, CI's run of the core
    * - achrun_feedback
-     - 24664 (145 x 171 um)
-     - drawn, CI's run
+     - 27390 (144 x 190 um)
+     - drawn, CI's run of the core
    * - achrun_shaper
-     - 45549 (193 x 236 um)
-     - drawn, CI's run
+     - 51888 (212 x 245 um)
+     - drawn, CI's run of the core
    * - achrun_ctrl, placed and routed
-     - 10601 die, 4349 core, 1834 cells
+     - 14094 die, 6592 core, 2673 cells
      - OpenROAD flow, logic_flow in CI's run
    * - bias, reference, hold, run-down and comparator
      - not drawn
@@ -511,9 +592,10 @@ Power-up and over-range recovery
 After a supply ramp of 10 us the reset charges the strip node with its sub-nA current, and the
 baseline holder then settles the shaper. Power-up settling is the last time that the shaper
 output is one step (2.5 mV) from its operating point. An over-range event of 100 fC clips the
-CSA, which the reset then discharges at its full tail current; recovery is the last time that
-the shaper output is one step from its baseline. Both come from ``make recovery`` on commit
-d217cd0 (doc/record/recovery.md), front end with the extracted core, tracking.
+CSA, which the reset then discharges at its full tail current while the replica follows it;
+recovery is the last time that the shaper output is one step from its baseline. Both come from
+``make recovery`` on commit 8387408 (doc/record/recovery.md), front end with the extracted core,
+tracking, with the holder off for 10 us from the trigger as the logic holds it.
 
 .. list-table::
    :header-rows: 1
@@ -525,31 +607,51 @@ d217cd0 (doc/record/recovery.md), front end with the extracted core, tracking.
      - ss_70c
      - ff_70c
    * - power-up settling, shaper within one step (ms)
-     - 6.2
-     - 8.5
-     - 7.4
-     - 4.1
+     - 6.3
+     - 9.4
+     - 7.8
+     - 4.0
    * - recovery from 100 fC, within one step (us)
-     - 30.7
+     - 9.6
      - 11.4
-     - 14.8
-     - 30.5
+     - 12.7
+     - 7.7
    * - shaper offset 20 us after 100 fC (mV)
-     - -2.6
-     - -1.1
-     - 1.6
-     - -5.8
+     - -0.4
+     - -0.9
+     - 0.1
+     - -0.4
+   * - shaper output at the hold instant 20 us after 100 fC (LSB, overrange_recovery, CI's run)
+     - -0.24
+     - -0.40
+     - 0.17
+     - -0.23
 
-A 100 fC event reads 255 with ovf set, and the logic converts every later event (make overrange,
-doc/corners.rst). At tt and ff_70c the shaper output still sits up to 2.3 steps low 20 us after
-it, so after an over-range event the next event must come at least 40 us later. Power-up
-settling is under 10 ms at every corner, and bias start-up alone takes at most 7.7 us.
+A 100 fC event reads 255 with ovf set, and the logic converts every later event. On the whole
+channel 8 fC events 20 and 30 us after 100 fC read within one code of a lone 8 fC event at all
+four corners (make overrange on commit b8064f1, doc/record/overrange.md), so the event spacing
+after an over-range event is the same 20 us as after any other. Power-up settling is under
+10 ms at every corner, and bias start-up alone takes at most 8.0 us.
 
 Event spacing
 -------------
 
 Events must be at least 20 us apart. At that spacing the tail of a full-scale event moves the
-next code by at most 0.42 LSB over 20 mismatch samples at ss_0c and ss_70c; 10 us later it moves
-it by up to 1.16 LSB, which misses the 0.5 LSB of the project's row. One crossing outside CI's
-corners (ss, 1.32 V, 0 C) leaves one sample of 20 at -0.60 LSB at 20 us (doc/corners.rst). After
-an over-range event the spacing is 40 us, as above.
+next code by -0.42 to 0.40 LSB over 20 mismatch samples at ss_0c and ss_70c
+(event_spacing_mismatch_20us, CI's run), and by -0.41 to 0.42 LSB at the five crossings of the
+specification's ranges (make crossings on commit 8387408). 10 us later it moves it by up to
+0.94 LSB, which misses the 0.5 LSB of the project's row, and that row is listed in
+signoff/pending as out of reach after three recorded attempts. A train of 41 full-scale events
+20 us apart with the strip's leakage holds its last event within 0.27 LSB of the first
+(train_tail), so 20 us is also the sustained full-scale rate.
+
+Threshold return
+----------------
+
+The hold node is referred to vssa through the hold capacitor, while vth comes from outside, so
+a voltage between vth's return and vssa moves the code. A steady offset moves the baseline with
+vth (vref_sh = vth + 50 mV) and the code by -0.0006 to -0.0014 codes per mV; an offset that
+arrives after the hold instant moves it by -0.37 to -0.45 codes per mV over the four corners
+(vth_return in make plots on commit 75748a8). vth's source must therefore return to vssa by its
+own line, carrying no other current, so that no ground drop of the channel or the logic appears
+between them during a conversion.

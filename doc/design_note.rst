@@ -15,17 +15,17 @@ Signal path
 
 A charge Q arriving on the strip pulls the CSA input down, and the CSA output steps up by Q/Cf
 with Cf = 250 fF (32 mV at 8 fC in theory, 30 mV in the peaking run at tt). The CSA is a
-PMOS-input folded cascode (input 320u/0.5u at 76 uA, fold sink 80 uA, cascode branch 4 uA)
-with its output baseline at vref_csa, 0.39 to 0.51 V over the corners, set by a Krummenacher
-reset. The reset's tail of about 2 nA gives a large-signal decay time of 11 us at tt (peaking,
-tau_f_us) and takes the strip's 0.2 nA with a shift of the baseline of about 5 mV
-(csa_shift_mv).
+PMOS-input folded cascode (input 640u/0.5u at 77 uA, fold sink 80 uA, cascode branch 4 uA)
+with its output baseline at vref_csa, 0.40 to 0.52 V over the corners, set by a Krummenacher
+reset. The reset's tail of about 1.7 nA gives a large-signal decay time of 8 to 17 us over the
+corners, 12 us at tt (peaking, tau_f_us, CI's run), and takes the strip's 0.2 nA with a shift
+of the baseline of 4 to 7 mV (csa_shift_mv).
 
 The shaper is a non-inverting CR-RC stage: C1 (2.4 pF) and R1 (343 kohm) at the amplifier's
 non-inverting input, R2 (0.85 Mohm) parallel C2 (1 pF) in its feedback and R3 (38 kohm) from the
 inverting input, so G = 1 + R2/R3 = 23. A step V at the CSA gives V e^-x (1 + (G-1) x) with x =
 t over the shaping time, which peaks at x = (G-2)/(G-1). The peak at the hold node comes about
-1.0 us after the charge at tt and 0.81 to 1.20 us over the corners. R1 and R3 return to a
+1.0 us after the charge at tt and 0.82 to 1.20 us over the corners. R1 and R3 return to a
 unity-gain buffer of vref_sh inside the shaper, because vref_sh itself has 50 kohm behind it.
 
 The amplifier is a two-stage Miller amplifier with a PMOS pair in weak inversion, drawn ABBA,
@@ -34,7 +34,7 @@ has more than 60 degrees of phase margin at every corner with the hold switch an
 its output (shaper_loop).
 
 The control holds the pulse 39 to 40 clocks after the trigger, and the held value lies within
-2.5% of the peak at every corner (peaking, held_vs_peak_pct). Two clocks later a 400 nA
+1.9% of the peak at every corner (peaking, held_vs_peak_pct, CI's run). Two clocks later a 400 nA
 cascoded sink, steered from a dump node, runs the 4 pF hold capacitor down at 2.5 mV a clock,
 and an 8-bit counter runs until the comparator's output, through a two-flop synchroniser, falls.
 
@@ -265,38 +265,39 @@ The cancellation rests on the ratio of the replica's tail to the reset's tail. B
 from one unit, 1u/128u (the reset's tail four units, 512 um2, the replica's 36 units), in one
 common-centroid array with the diode that feeds them. The unit is long and narrow on purpose: a
 wide unit sits at a Vgs of a few tens of mV at these currents, where the diode is no longer
-saturated. Over 20 mismatch samples at ss_0c and ss_70c the tail of a 16 fC event at the hold
-instant of an event 10 us later lies between -0.15 and 1.13 LSB (tail, extracted core), with a
-mean of 0.52 and 0.55 LSB at the two corners. Most of that is the shaper's own tail: the
-x e^-x term of a CR-RC stage with G = 23 still holds about 0.3% of the peak at 11 us when the
-R C product is 20% long. The
-10 us row therefore stays unmet after three recorded attempts (doc/failures.rst and
-signoff/pending), and the channel's minimum event spacing is 20 us, at which every sample lies
-within 0.5 LSB at ss_0c and ss_70c (-0.28 to 0.38 LSB, event_spacing_mismatch_20us). At tt the
-tail is 0.20 LSB 10 us after 16 fC and 0.01 LSB 20 us after it, and the whole channel reads the tail at the next hold instant within 0.5 LSB
-(spacing, event_spacing).
+saturated. The replica's units are 1.02 um wide against the reset's 1 um, which sets the ratio:
+at 1.03 um the shaper output sat 0.61 LSB high at ss_70c 20 us after 100 fC (Design failures,
+Over-range and the 20 us tail at the slow corners after the holder's gate).
+
+Over 20 mismatch samples at ss_0c and ss_70c the tail of a 16 fC event at the hold instant of an
+event 10 us later lies between -0.41 and 0.94 LSB (event_spacing_mismatch, tail bench, extracted
+core, CI's run). Most of that is the shaper's own tail: the x e^-x term of a CR-RC stage with
+G = 23 still holds about 0.3% of the peak at 11 us when the R C product is 20% long. The 10 us
+row therefore stays unmet after three recorded attempts (Design failures, Pole-zero replica
+over mismatch, and signoff/pending), and the channel's minimum event spacing is 20 us, at which
+every sample lies within 0.5 LSB at ss_0c and ss_70c (-0.42 to 0.40 LSB,
+event_spacing_mismatch_20us) and at the five crossings (make crossings). At tt the whole channel
+reads the tail of 16 fC at the next hold instant 10 us later as 0.21 LSB (spacing,
+event_spacing).
 
 An over-range event of 100 fC reads 255 with ovf set, and the logic converts every later event.
 The CSA output clips (near 0.75 V at ss_0c and 0.93 V at ff_70c) and the reset removes the
-charge at its full tail current, which takes tens of microseconds. The replica follows the reset
-during that ramp, but not exactly, so the shaper output sits a few millivolts off its baseline
-until the ramp ends. The recovery, the last time that the shaper output is one step (2.5 mV)
-from its baseline, is 11 us at ss_0c and 15 us at ss_70c but 31 us at tt and ff_70c, where it
-sits 5.8 mV low 20 us after the charge (make recovery, front end on the extracted core). The
-whole channel at ff_70c reads 8 fC events 20 and 30 us after 100 fC two codes low (make
-overrange). The datasheet therefore asks for 40 us after an over-range event, and 20 us after
-any other.
+charge at its full tail current, which takes tens of microseconds. The replica pair runs at the
+reset pair's current density and its drain is held within 30 mV of the CSA input, so its split
+follows the reset's through the clipped ramp, and the holder is off for 10 us from the trigger.
+The front end puts the shaper output -0.24, -0.40, 0.17 and -0.23 LSB from its baseline at the
+hold instant 20 us after 100 fC at tt, ss_0c, ss_70c and ff_70c (overrange_recovery, CI's
+run), and the whole channel reads 8 fC events 20 and 30 us after 100 fC within one code of a
+lone 8 fC event at all four corners (make overrange, doc/corners.rst). The spacing after an
+over-range event is therefore the same 20 us as after any other.
 
-The front end alone (overrange_recovery, extracted core) puts the shaper output -0.30 to
-0.34 LSB from its baseline at the hold instant 20 us after 100 fC over the four corners, with
-the replica's tail units at 1.03 um. What is left between ss_70c (0.34 LSB) and ss_0c
-(-0.30 LSB) is mostly the CSA's input. While the output ramps down from the clip, the input
-moves with it by 1/A, and at ss_70c the output sits so near vdd that the load cascode nears
-its triode edge and A falls to about 900, against 1500 at ss_0c (the input's movement against
-the output's in the same runs). By our estimate the input's 11 pF then takes about 5% of the
-reset current that Cf would have carried at ss_70c, and 3% at ss_0c. The load
-source's drop is 192 kohm times 1 uA (xrp, once 320 kohm), which gives the load cascode some of
-that room back.
+What is left between ss_70c and ss_0c is mostly the CSA's input. While the output ramps down
+from the clip, the input moves with it by 1/A, and at ss_70c the output sits so near vdd that
+the load cascode nears its triode edge and A falls to about 900, against 1500 at ss_0c (the
+input's movement against the output's in overrange_recovery runs made while the replica was
+tuned, not rerun on the final 1.02 um units). By our estimate the input's 11 pF then takes about 5% of the reset current
+that Cf would have carried at ss_70c, and 3% at ss_0c. The load source's drop is 192 kohm times
+1 uA (xrp, once 320 kohm), which gives the load cascode some of that room back.
 
 The drawn core
 --------------
@@ -425,15 +426,24 @@ pz, so that the logic can take the baseline holder off during each event.
 Simulation time and co-simulation
 ---------------------------------
 
-The transfer, convert8, spacing and over-range decks run the synthesised gate netlist in Icarus
-inside d_cosim (bench/ctrl_cosim.spice), with a kit cell at transistor level on every pin, at
-reltol 1e-3, because the logic as kit transistors took 104 s of CPU for each microsecond of the
-channel. d_cosim cannot restart, so each of these decks runs one transient, and transfer
-converts its five charges 10 us apart in rising order; that is shorter than the minimum event
-spacing, and the tail of the 8 fC event adds at most about half a step to the 16 fC code. The
-power deck runs the logic as kit transistors over one 16 fC cycle. On the extracted core the
-transfer deck took about 4.5 minutes at one corner in CI's run of commit c8b3ffb, and about 20
-minutes on the machine of the earlier records; CI's total stays within its budget (README).
+The transfer, convert8, spacing and over-range decks and the model's channel deck run the
+synthesised gate netlist in Icarus inside d_cosim (bench/ctrl_cosim.spice), with a kit cell at
+transistor level on every pin, at reltol 1e-3, because the logic as kit transistors took 104 s
+of CPU for each microsecond of the channel. ngspice drops its truncation-error factor to 1
+wherever an XSPICE device sits in the circuit; these decks set it back to its usual 7 (xtrtol),
+which took the transfer run at tt from 932 to 686 s of CPU with the same five codes at tt,
+ss_0c and ff_70c. d_cosim cannot restart, so each of these decks runs one transient. The
+transfer deck converts 0 fC on a lone trigger first, then 2, 4, 8 and 16 fC 10 us apart in
+rising order; 10 us is shorter than the minimum event spacing, and the tail of the 8 fC event
+adds at most about half a step to the 16 fC code.
+
+The power deck runs the logic as kit transistors over one 16 fC cycle, 7.3 us, and is the
+longest single run of CI: about 26 minutes of one core. Its time is set by the logic's clock
+edges, at about 2,300 time points per microsecond: neither the truncation-error factor, nor the
+trapezoidal method, nor a looser tolerance, nor a larger largest step shortened it by more than
+5% in trial runs (the whole cycle for the first and the last, 1.2 us for the other two). It is
+therefore the first bench of the channel's configuration, so that it starts
+first.
 
 Noise
 -----
@@ -443,44 +453,63 @@ in track mode at the hold node, divided by the charge gain at the peak from a 4 
 the same corner (enc). The noise runs from its own operating point, guided by nodesets on the
 front end's slow nodes, and the run is void when the transient's baselines differ from it by
 more than 1 mV. The strip's diode and every rppd resistor contribute thermal or shot noise there.
-The ENC is 489, 465, 531 and 548 e at tt, ss_0c, ss_70c and ff_70c (enc, extracted core). The
-enc_breakdown bench splits it by block and device, as root-sum-square shares.
+The ENC is 491, 468, 533 and 549 e at tt, ss_0c, ss_70c and ff_70c (enc, extracted core, CI's
+run), against 591 to 674 e before the front end was made quieter. The enc_breakdown bench splits
+it by block and device, as root-sum-square shares.
 
-.. list-table::
+.. list-table:: ENC shares (enc_breakdown in make plots on commit 75748a8, extracted core)
    :header-rows: 1
    :widths: 50 25 25
 
    * - share (e)
-     - ss_70c
+     - tt
      - ff_70c
    * - CSA input device xm1
-     - 301
+     - 288
      - 336
    * - CSA fold sink xm2
-     - 176
+     - 170
      - 189
-   * - reset (xmk4 175 and 188, xmt 110 and 119)
-     - 226
+   * - reset (xmk4 156 and 188, xmt 101 and 119)
+     - 203
      - 241
    * - R1
-     - 154
+     - 137
      - 140
    * - shaper amplifier
-     - 148
+     - 124
      - 122
    * - fold source (xmr8 and its reference)
-     - 85
+     - 78
      - 85
    * - fold sink (xmr6 and its reference)
-     - 71
+     - 65
      - 72
    * - replica (pair, tail, xmr4, xmr7, xmr9)
-     - 76
+     - 68
      - 81
+   * - reference buffer of the shaper
+     - 77
+     - 77
+   * - CSA bias mirrors, and the vbn filter resistor
+     - 66 and 57
+     - 71 and 55
 
 Every current into pz adds as parallel noise against the signal current through C1, so these
 shares fall as the ratio and C1 grow (Pole-zero network and event spacing). The reset's share
 is that of its own current and does not depend on the replica.
+
+The largest share of the reset is xmk4, the leakage source into the input, and about 96 e of
+its 174 e at ss_70c is its induced gate noise in the kit's quasi-static PSP model. That part
+is real in the model's terms: with xmk4 in the kit's RF mode (rfmode=1), which turns on the
+PSP model's non-quasi-static charge and its gate and bulk resistances, its share is 173.5 e
+with 95.7 e of gate noise at ss_70c, as without, and 191.6 against 191.5 e at ff_70c; the ENC
+moves from 525.02 to 525.06 e and from 545.25 to 545.38 e (doc/record/attempts/nqs_xmk4.md
+against nqs_reference.md, schematic core, since the extraction cannot switch one instance).
+At 1 to 2 nA on 8 um the device's transit frequency is some tens of kHz, inside the shaping
+band, so a lag of its channel's charge was expected to change the share; the kit's model shows
+none. How the model's non-quasi-static charge enters its noise analysis was not examined
+further, and the figures above keep the quasi-static model.
 
 Error model
 -----------

@@ -164,7 +164,10 @@ signoff/pending.
        ratio of 9.3 with C1 of 2.4 pF, which brings R1's share down. A ratio of 12 would have cost
        the CSA's loop gain. The induced gate noise of xmk4 is the same with the kit's
        non-quasi-static model (design note).
-     - enc_quiet (project row, at most 550 e at every corner); enc_breakdown for the datasheet
+     - enc_quiet (project row, at most 550 e; 491 to 549 e at the four corners, 565 e at the
+       crossing ff_slowrc_70c_1v08, listed in signoff/pending); enc_breakdown and make enc-cdet
+       for the datasheet. The channel's power rose to 188.8 uW at tt with the holder's gate
+       (F4), against the aim of 177.7 uW, also listed in signoff/pending
    * - V2
      - model_agreement passed with a broken model: the curvature term times five, the comparator
        delay left out, or the comparator offset's or start step's sign flipped all stayed within
@@ -185,10 +188,10 @@ signoff/pending.
      - Hold is referred to vssa through C_hold while vth comes from outside, so a millivolt
        between vssa and vth's return moves the code.
      - medium
-     - A steady offset is followed by vref_sh and the holder and moves the code by about 0.001
-       code per mV; an offset that changes after the hold instant moves it by 0.37 to 0.45 code
+     - A steady offset is followed by vref_sh and the holder and moves the code by 0.0006 to
+       0.0014 code per mV; an offset that changes after the hold instant moves it by 0.37 to 0.45 code
        per mV. The datasheet states both and asks for vth returned to vssa on its own line.
-     - vth_return (bench for the datasheet, every corner)
+     - vth_return (bench for the datasheet, every corner, in make plots)
    * - A4
      - The run-down reference's cascodes sat 60 mV below saturation at ff_70c and the sink units
        only 12 to 24 mV above it, with the hold node at 0.30 V.

@@ -438,3 +438,19 @@ Pedestal run on an unsettled operating point
    back to 0.392 V and the shaper output to 0.3545 V within 200 us. The pedestal bench now has
    a nodeset of 0.42 V on vh, as it has on the slow input and filter nodes, and the same sample
    then reads 25.4 LSB from its own op.
+
+Channel power above the quieter front end's aim
+   The quieter front end was to keep the channel at or under the 177.7 uW that it took at tt.
+   Its analog part did, 159.0 against 160.4 uW, but the logic rose from 17.4 to 29.8 uW with the
+   ten flip-flops that hold the baseline holder off for 400 clocks after each trigger, which the
+   train of full-scale events needs, so the channel takes 188.8 uW (power, CI's run). The
+   specification's 240 uW holds. A gate clocked more slowly has not been tried; the figure stands
+   in signoff/pending.
+
+ENC at the fast crossing with slow passives
+   make crossings on commit 8387408 gave 565 e at ff transistors, slow rppd and cmim, 1.08 V and
+   70 C, against the 550 e of enc_quiet, which holds at CI's four corners (at most 549 e at
+   ff_70c). No breakdown has been run at that crossing, so its cause is not yet known; the
+   crossing's peaking time, 1.20 us against 0.82 us at ff_70c, shows its longer shaping. The
+   specification's 900 e and the 700 e stretch goal hold
+   there; no attempt at this crossing has been run, and it stands in signoff/pending.

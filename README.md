@@ -89,13 +89,12 @@ Areas (CELL.area_um2 of the drawn core's run, and the logic_flow bench of the ch
 
 | block | area | size |
 |---|---|---|
-| achrun_csa | 13076 um^2 | 171 x 76 um |
-| achrun_feedback | 24664 um^2 | 145 x 171 um |
-| achrun_shaper | 45549 um^2 | 193 x 236 um |
-| achrun_ctrl, placed and routed | 10601 um^2 die, 4349 um^2 core, 1834 um^2 of cells | |
+| achrun_csa | 25516 um^2 | 171 x 149 um |
+| achrun_feedback | 27390 um^2 | 144 x 190 um |
+| achrun_shaper | 51888 um^2 | 212 x 245 um |
+| achrun_ctrl, placed and routed | 14094 um^2 die, 6592 um^2 core, 2673 um^2 of cells | |
 
-On 8 cores that CI run took 9.4 minutes of wall time and 46.4 minutes of CPU (2774 s user,
-13 s system).
+CI_TIMES
 
 ## Use
 
@@ -115,8 +114,11 @@ make test    # the tests that CI runs
 (build/reduced). One bench at one corner runs with `signoff sim signoff/achrun.toml BENCH
 --corner tt`; the error model is the bench `model`, and the logic's are `logic_bench`,
 `logic_reset` and `logic_flow`. CI runs .ci/run. Longer runs are make targets whose results are
-recorded in doc/record: `make -j8 crossings`, `make pedestal-200`, `make overrange`,
-`make -j4 recovery`, and `make -j6 plots`, which writes the datasheet's plots.
+recorded in doc/record: `make -j8 crossings`, `make pedestal-200`, `make -j4 overrange`,
+`make -j4 recovery`, `make enc-cdet` (ENC against the strip's capacitance), and `make -j8
+plots`, which writes the datasheet's plots and its runs of the model, the ENC by block, the
+block power and the code against vth's return. corners/tables.py writes doc/corners.rst's
+tables from those records, and doc/results_table.py the table above from CI's run.
 
 | folder | contents |
 |---|---|
