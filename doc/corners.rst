@@ -226,7 +226,8 @@ Pedestal over 200 samples
 
 ``make pedestal-200`` runs the pedestal bench with 200 mismatch samples at ss_0c and ss_70c
 (corners/pedestal200.toml). The pedestal is the baseline's distance from the comparator's DC trip
-point in run-down steps; the synchroniser adds its count to the code.
+point in run-down steps; the synchroniser adds its count to the code. The run of commit c280e02
+(doc/record/pedestal200.md, extracted core) gave:
 
 .. list-table::
    :header-rows: 1
@@ -234,21 +235,23 @@ point in run-down steps; the synchroniser adds its count to the code.
    * - corner
      - sigma
      - mean
-     - worst sample
      - range of the 200 samples
+     - sigma of the first 20 (CI's row)
    * - ss_0c
-     - 0.94 LSB
+     - 0.96 LSB
      - 24.18 LSB
-     - 21.32 LSB, 2.86 LSB below the mean
-     - 21.32 to 26.88 LSB
+     - 21.50 to 26.76 LSB
+     - 0.86 LSB
    * - ss_70c
-     - 0.93 LSB
-     - 24.17 LSB
-     - 21.21 LSB, 2.96 LSB below the mean
-     - 21.21 to 26.87 LSB
+     - 0.96 LSB
+     - 24.25 LSB
+     - 21.64 to 26.75 LSB
+     - 0.88 LSB
 
-The 20-sample sigma of CI's row lies within 5% of the 200-sample one at both corners, and the
-200-sample sigma is under half the specification's 2 LSB.
+The 200-sample sigma is under half the specification's 2 LSB, and the 20 samples of CI's row
+give a sigma 8 to 11% lower. Every sample's operating point has the holder's vh between 0.28 and
+0.50 V, so none stopped unsettled (Design failures, Pedestal run on an unsettled operating
+point).
 
 Over-range recovery
 -------------------

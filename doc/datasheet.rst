@@ -123,7 +123,7 @@ Results
 -------
 
 The table is spec/table.md of CI's whole ``signoff run signoff/achrun.toml`` on a clean clone of
-commit c8b3ffb, with a column added here for the netlist: "extracted core" means the drawn CSA,
+commit 1a15837, condensed, with a column for the netlist: "extracted core" means the drawn CSA,
 feedback and shaper from their reduced extraction and the other blocks as schematics with
 estimated wire loads; "schematic" means no drawn block takes part; "model" means a figure of the
 Python error model, whose block parameters come from runs with the extracted core. signoff's
@@ -144,25 +144,25 @@ the same CI run.
      - netlist
    * - Code span for 16 fC above the 0 fC code, typical corner
      - 150 to 210
-     - 183
+     - 181
      - codes
      - tt
      - extracted core
    * - Smallest code step between 0, 2, 4, 8 and 16 fC
      - at least 1
-     - 22
+     - 21
      - codes
-     - ss_70c
+     - ff_70c
      - extracted core
    * - Code for 0 fC
      - 4 to 40
-     - 28 (19 at least)
+     - 28 (20 at least)
      - codes
      - ss_0c
      - extracted core
    * - Code span for 16 fC above the 0 fC code
      - 150 to 210
-     - 176 (183 at most)
+     - 173 (181 at most)
      - codes
      - ff_70c
      - extracted core
@@ -174,25 +174,31 @@ the same CI run.
      - extracted core
    * - Shaper peaking time, 10 pF strip
      - 0.7 to 1.3
-     - 1.196 (0.812 at least)
+     - 1.201 (0.824 at least)
      - us
      - ss_70c
      - extracted core
    * - ENC from .noise, 10 pF and 0.2 nA
      - at most 900 (goal 700)
-     - 674
+     - 549
      - e
-     - ss_70c
+     - ff_70c
+     - extracted core
+   * - ENC of the quieter front end (project row)
+     - at most 550
+     - 549
+     - e
+     - ff_70c
      - extracted core
    * - Pedestal sigma, 20 mismatch samples
      - at most 2
-     - 0.90
+     - 0.88
      - LSB
      - ss_70c
      - extracted core
    * - Code for 8 fC in each of 10 mismatch samples
      - at least 1, no overflow
-     - 114 to 121
+     - 115 to 119
      - codes
      - ss_0c, ss_70c
      - extracted core
@@ -204,25 +210,25 @@ the same CI run.
      - schematic
    * - CSA phase margin, 2 pF and 20 pF strips
      - at least 55
-     - 82.6
+     - 81.9
      - deg
-     - ss_0c, 2 pF
+     - tt, 2 pF
      - extracted core
    * - Shaper loop phase margin
      - at least 55
-     - 61.2
+     - 62.6
      - deg
      - ff_70c
      - extracted core
    * - Bias start-up after fast and slow supply ramps
      - at most 20
-     - 7.7
+     - 8.0
      - us
      - ss_70c
      - schematic
    * - Channel power over a 16 fC cycle, logic included
      - at most 240
-     - 177.7
+     - 188.8
      - uW
      - tt
      - extracted core
@@ -230,17 +236,35 @@ the same CI run.
      - at most 3
      - 1
      - LSB
-     - tt, ss_70c
+     - ss_70c
+     - model and extracted core
+   * - Model against transistors, hold node as the sink starts, 8 fC
+     - -0.5 to 0.5
+     - -0.21
+     - LSB
+     - tt
+     - model and extracted core
+   * - Model against transistors, hold node as the comparator falls, 8 fC
+     - -0.3 to 0.3
+     - -0.08
+     - LSB
+     - tt
+     - model and extracted core
+   * - Model against transistors, count between, 8 fC
+     - -1 to 1
+     - -0.41
+     - LSB
+     - ss_70c
      - model and extracted core
    * - Model INL, 0 to 16 fC (stretch)
      - at most 0.5
-     - 0.32
+     - 0.28
      - LSB
-     - ff_70c
+     - ss_70c
      - model
    * - The model's span for 16 fC
      - 150 to 210
-     - 177 to 184
+     - 174 to 182
      - codes
      - every corner
      - model
@@ -270,45 +294,45 @@ the same CI run.
      - OpenROAD
    * - Worst slack with 5% derate, slow and fast
      - at least 0
-     - 0.387 and 0.128
+     - 0.389 and 0.129
      - ns
      - slow, fast
      - OpenROAD
    * - vref_sh movement during a 16 fC pulse
      - at most 0.1
-     - 0.071
+     - 0.0032
      - mV
-     - ff_70c
+     - ss_0c
      - extracted core
-   * - Tail of 16 fC at the next hold instant, 10 us later
+   * - Tail of 16 fC at the next hold instant, 10 us later, whole channel
      - -0.5 to 0.5
-     - 0.09
+     - 0.21
      - LSB
      - tt
      - extracted core
    * - CSA cascode Vds above Vdsat
      - at least 0
-     - 64
+     - 84
      - mV
      - tt
      - extracted core
    * - CSA loop gain at 1 MHz
      - at least 6
-     - 8.4
+     - 6.2
      - dB
      - ff_70c, 20 pF
      - extracted core
    * - Held amplitude for 8 fC against the line from 0 to 16 fC
      - -0.5 to 0.5
-     - -0.38
+     - -0.34
      - LSB
      - ss_0c
      - extracted core
    * - Tail of 16 fC 10 us later, 20 mismatch samples
      - -0.5 to 0.5
-     - 1.16 (missed)
+     - 0.94 (missed)
      - LSB
-     - ss_70c
+     - ss_0c
      - extracted core
    * - Tail of 16 fC 20 us later, 20 mismatch samples
      - -0.5 to 0.5
@@ -316,9 +340,27 @@ the same CI run.
      - LSB
      - ss_0c
      - extracted core
+   * - 41st of 16 fC events 20 us apart with leakage, against the first
+     - -0.5 to 0.5
+     - 0.27
+     - LSB
+     - ss_70c
+     - extracted core
+   * - Shaper output 20 us after 100 fC, at the hold instant
+     - -0.5 to 0.5
+     - -0.40
+     - LSB
+     - ss_0c
+     - extracted core
+   * - Least Vds above Vdsat in the run-down sink and its reference
+     - at least 20
+     - 22.6
+     - mV
+     - ss_70c
+     - schematic
 
 Every row is met except the tail 10 us after a full-scale event over mismatch, which is the
-reason for the 20 us event spacing (signoff/pending lists it with its three attempts).
+reason for the 20 us event spacing (signoff/pending lists it with its three recorded attempts).
 
 Error model
 -----------

@@ -49,8 +49,9 @@ count, and the gain rests on the ratios C_hold/Cf and I_rd/iref and on G.
 
 The holder is a PMOS OTA on 2 nA, integrating on 20 pF, whose output trims the balance of the
 amplifier's first stage through a degenerated NMOS (0.35 uA, 300 kohm). Its own offset is what
-reaches the pedestal. The pedestal sigma over 20 seeds is 0.89 to 0.90 LSB at the slow corners
-(pedestal), and 0.93 to 0.94 LSB over 200 seeds (doc/corners.rst).
+reaches the pedestal. The pedestal sigma over 20 seeds is 0.86 to 0.88 LSB at the slow corners
+and 1.08 V (pedestal, CI's run), and 0.96 LSB over 200 seeds (make pedestal-200 on commit
+c280e02; Corners, crossings and recorded runs).
 
 Run-down sink headroom
 ----------------------
@@ -223,8 +224,9 @@ the fold node is that drop, about 0.27 V at tt. vref_csa, the output baseline, i
 880 kohm in achrun_bias. The beta multiplier's current is proportional to absolute temperature
 over its own rppd, so both levels are resistor ratios that rise with temperature, and neither
 depends on a threshold voltage. The PMOS load cascode gets the same replica from vdd. In
-csa_loop xm3 keeps 64 to 90 mV of margin at the corners and the crossings, and the 8 fC held
-amplitude sits within 0.42 LSB of the line from 0 to 16 fC everywhere (peaking).
+csa_loop xm3 keeps 74 to 142 mV of margin at the corners and the crossings, and the 8 fC held
+amplitude sits within 0.43 LSB of the line from 0 to 16 fC everywhere (peaking; CI's run and
+make crossings on commit 8387408).
 
 Pole-zero network and event spacing
 -----------------------------------
@@ -440,10 +442,12 @@ adds at most about half a step to the 16 fC code.
 The power deck runs the logic as kit transistors over one 16 fC cycle, 7.3 us, and is the
 longest single run of CI: about 26 minutes of one core. Its time is set by the logic's clock
 edges, at about 2,300 time points per microsecond: neither the truncation-error factor, nor the
-trapezoidal method, nor a looser tolerance, nor a larger largest step shortened it by more than
-5% in trial runs (the whole cycle for the first and the last, 1.2 us for the other two). It is
-therefore the first bench of the channel's configuration, so that it starts
-first.
+trapezoidal method, nor a looser tolerance, nor a larger largest step, nor the KLU solver
+shortened it by more than 5% in trial runs (the whole cycle for the truncation-error factor and
+the largest step, 1.2 us for the others). In CI's run signoff starts the runs in the order of
+the rows, and the power row comes after the transfer, pedestal and convert8 rows, so the power
+run starts about 11 minutes in and sets the wall time (README). Its limit is 60 minutes rather
+than signoff's default 30, which it passed once in a run beside other work.
 
 Noise
 -----
@@ -527,8 +531,14 @@ slope, so the count is
 
 rounded down and saturated at 255. The same bench converts 8 fC on the whole channel with the
 gate netlist in Icarus, and the model meets it within one code at every corner
-(model_agreement). The model's INL, against the line through its 0 and 16 fC ends, is the held
-value's bow of 0.21 to 0.32 LSB, and its code noise is 1.1 to 1.2 LSB rms. Its span and
+(model_agreement). A code can agree while the model is wrong inside it, so the bench also reads
+the channel's own run-down at 8 fC: the hold node as the sink starts and as the comparator
+falls, and the count between, each against the model's (model_start_level, model_fall_level,
+model_count: -0.21, -0.08 and -0.41 LSB at worst in CI's run). Four broken models, the
+curvature times five, the comparator delay left out, and the comparator offset's or the start
+step's sign flipped, each fail one of these rows at two to four corners
+(doc/record/model_breaks.md). The model's INL, against the line through its 0 and 16 fC ends, is
+the held value's bow of 0.15 to 0.28 LSB, and its code noise is 0.84 to 0.95 LSB rms. Its span and
 overflow flag are held to the transfer rows' limits (model_span, model_no_overflow), which is
 how a run-down unit left out is caught (tests/faults/rundown_unit.patch). The measurements
 (model/measure.py) have known-answer tests in tests/test_measure.py.

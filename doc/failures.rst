@@ -418,7 +418,8 @@ Model agreement passing broken models
    flipped. The model bench now also reads the channel's own run-down at 8 fC, where the hold
    node stands as the sink starts and as the comparator falls, and the count between, each
    against the model's (model_start_level, model_fall_level, model_count). Each break fails one
-   of them at three or four corners (doc/record/model_breaks.md).
+   of them at two to four corners (corners/model_breaks.sh, doc/record/model_breaks.md); the
+   start step's sign fails at the two slow corners only, where the step is about 1 mV.
 
 Over-range and the 20 us tail at the slow corners after the holder's gate
    CI's run of commit 2307c50 failed two rows: the shaper output 20 us after 100 fC sat 0.61 LSB
@@ -454,3 +455,12 @@ ENC at the fast crossing with slow passives
    crossing's peaking time, 1.20 us against 0.82 us at ff_70c, shows its longer shaping. The
    specification's 900 e and the 700 e stretch goal hold
    there; no attempt at this crossing has been run, and it stands in signoff/pending.
+
+Power run past its time-out
+   A clean-clone run of .ci/run on commit 1a15837 here ended the power bench at signoff's
+   default limit of 30 minutes for one run, with trial runs of the same deck and a model run
+   beside it, so the power row had no value and the spec check erred. The deck runs the logic
+   as kit transistors and takes about 26 minutes of one core on a quiet machine; its time is set
+   by the logic's clock edges, and a looser tolerance, the trapezoidal method, a larger largest
+   step and the KLU solver each left it within 5% (design note, Simulation time and
+   co-simulation). The power bench now has a limit of 60 minutes (minutes = 60).

@@ -8,7 +8,7 @@ trim. It follows the ASTRA strip channel, moved to 1.2 V low-voltage devices, ca
 ```
  strip (bench)   achrun_csa + achrun_feedback     achrun_shaper              achrun_sh        achrun_comp
  10 pF, 0.2 nA --in-[PMOS folded cascode]-csa_out-[C1 | R1 || amp, R2 C2, R3]-sh_out-[CMOS sw]-hold-[+    ]--cmp--+
-                     |  Cf 250 fF, Krummenacher |  pz <- 6x reset replica          track    |  4 pF vth-[-    ]       |
+                     |  Cf 250 fF, Krummenacher |  pz <- 9.3x reset replica        track    |  4 pF vth-[-    ]       |
                      +--------------------------+  vref buffer, baseline holder             |                         |
                                                                       achrun_rundown --400 nA sink (rd_en)            |
  iref 1 uA (bench) -- achrun_ref --> sink biases, vref_sh = vth + 1 uA x 50 kohm                                      |
@@ -31,18 +31,21 @@ runs, and doc/failures.rst the design failures met so far.
 ## Results
 
 The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
-of commit c8b3ffb (build/signoff/achrun_core and build/signoff/achrun), with a column added here
-for the netlist. The commit after it changes only documents, which name that run. An earlier
-clean-clone run of commit 31cc1dd gave the same two tables. The drawn CSA, feedback and shaper
-are simulated from their reduced extraction in every bench that holds them; the other blocks are
-schematics with estimated wire loads. Model rows are figures of the Python error model, whose
-block runs use the extracted core. signoff's status column reads "on the schematic" for every
-analog row of the channel's configuration, while the same run's notes list only the undrawn
-blocks as simulated from SPICE. The one row missed, the tail 10 us after a full-scale event over
-mismatch, is out of reach after three recorded attempts and is listed in signoff/pending, so the
-channel's run ends SIGNOFF OPEN. The drawn core's own run (drc, lvs, its peaking row and its
-planted layout fault) ends SIGNOFF PASS. All four planted faults were caught. doc/datasheet.rst
-gives the same figures with the model's parameters, power by block, recovery and plots.
+of commit 1a15837 (build/signoff/achrun_core and build/signoff/achrun), with a column for the
+netlist added by doc/results_table.py. The commits after it change only documents, which name
+that run. The drawn CSA, feedback and shaper are simulated from their reduced extraction in
+every bench that holds them; the other blocks are schematics with estimated wire loads. Model
+rows are figures of the Python error model, whose block runs use the extracted core. signoff's
+status column reads "on the schematic" for every analog row of the channel's configuration,
+while the same run's notes list only the undrawn blocks as simulated from SPICE. The one row
+missed, the tail 10 us after a full-scale event over mismatch, is out of reach after three
+recorded attempts and is listed in signoff/pending, so the channel's run ends SIGNOFF OPEN. The
+drawn core's own run (drc, lvs, its peaking row and its planted layout fault) ends SIGNOFF PASS.
+All four planted faults were caught. signoff/pending also lists two aims of the quieter front
+end that are not met: the channel's power, 188.8 uW at tt against the 177.7 uW it took before
+(the specification's 240 uW holds), and its ENC of 565 e at one crossing outside CI's corners
+against 550 e. doc/datasheet.rst gives the same figures with the model's parameters, power by
+block, noise by block and strip capacitance, recovery and plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
