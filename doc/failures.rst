@@ -460,7 +460,8 @@ Power run past its time-out
    A clean-clone run of .ci/run on commit 1a15837 here ended the power bench at signoff's
    default limit of 30 minutes for one run, with trial runs of the same deck and a model run
    beside it, so the power row had no value and the spec check erred. The deck runs the logic
-   as kit transistors and takes about 26 minutes of one core on a quiet machine; its time is set
+   as kit transistors and takes 26 to 31 minutes of one core; its time is set
    by the logic's clock edges, and a looser tolerance, the trapezoidal method, a larger largest
    step and the KLU solver each left it within 5% (design note, Simulation time and
-   co-simulation). The power bench now has a limit of 60 minutes (minutes = 60).
+   co-simulation). The power bench now has a limit of 60 minutes (minutes = 60); in CI's run of
+   commit bc2cb19 it took 31 minutes.
