@@ -465,3 +465,10 @@ Power run past its time-out
    step and the KLU solver each left it within 5% (design note, Simulation time and
    co-simulation). The power bench now has a limit of 60 minutes (minutes = 60); in CI's run of
    commit bc2cb19 it took 31 minutes.
+
+vref_sh's movement left unjudged
+   Once its lines were filtered, vref_sh moved by about 2 uV during a 16 fC pulse, and in make
+   crossings on commit 8387408 signoff left vref_sh_quiet unjudged at four crossings, taking
+   0.0017 mV for a figure printed without its unit. The peaking bench prints it in mV, which the
+   channel's configuration now states (as_printed); Corners, crossings and recorded runs gives
+   the printed figures.

@@ -33,9 +33,8 @@ runs, and doc/failures.rst the design failures met so far.
 The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
 of commit bc2cb19 (build/signoff/achrun_core and build/signoff/achrun), with a column for the
 netlist added by doc/results_table.py. The commits after it change only documents and comments,
-which name
-that run. The drawn CSA, feedback and shaper are simulated from their reduced extraction in
-every bench that holds them; the other blocks are schematics with estimated wire loads. Model
+which name that run. The drawn CSA, feedback and shaper are simulated from their reduced
+extraction in every bench that holds them; the other blocks are schematics with estimated wire loads. Model
 rows are figures of the Python error model, whose block runs use the extracted core. signoff's
 status column reads "on the schematic" for every analog row of the channel's configuration,
 while the same run's notes list only the undrawn blocks as simulated from SPICE. The one row
