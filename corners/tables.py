@@ -46,7 +46,7 @@ class TableError(Exception):
 
 
 def rows_by_about():
-    """Row name, limit text and unit by the row's about text, from the channel's configuration."""
+    """Row name by the row's about text, from the channel's configuration and its limits."""
     rows = {}
     for path in (ROOT / "signoff/achrun.limits.toml", ROOT / "signoff/achrun.toml"):
         for spec in tomllib.loads(path.read_text()).get("spec", []):

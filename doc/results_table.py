@@ -8,10 +8,11 @@ simulates. A row that this table does not know is an error.
 """
 
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "corners"))
+from tables import rows_by_about  # noqa: E402  (the row names of corners/tables.py)
 
 EXTRACTED = "extracted core"
 NETLIST = {
@@ -44,20 +45,12 @@ NETLIST = {
 }
 
 
-def names_by_about():
-    rows = {}
-    for path in (ROOT / "signoff/achrun.limits.toml", ROOT / "signoff/achrun.toml"):
-        for spec in tomllib.loads(path.read_text()).get("spec", []):
-            rows[spec["about"]] = spec["name"]
-    return rows
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
-    names = names_by_about()
+    names = rows_by_about()
     lines = Path(argv[0]).read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
         print(f"error: {argv[0]} is not a results table", file=sys.stderr)
