@@ -137,8 +137,8 @@ $(RECORD)/%.md: all
 	  cat $(RECORD)/runs/$*/spec/table.md 2>/dev/null || echo "no table: see $(RECORD)/$*.log"; \
 	  grep "^$(basename $(*F)) " $(RECORD)/$*.log; \
 	  log=$(RECORD)/runs/$*/spec/$(basename $(*F))/$(subst .,,$(suffix $(*F)))/run.log; \
-	  if [ -f $$log ]; then echo; echo "$(basename $(*F)) $(subst .,,$(suffix $(*F))), as the deck printed: $$(sed -n \
-	    's/^\([a-z][a-z0-9_]*\) = \([^ ]*\)$$/\1=\2/p' $$log | paste -sd, - | sed 's/,/, /g')"; fi; \
+	  if [ -f $$log ]; then echo; echo "$(basename $(*F)) $(subst .,,$(suffix $(*F))), as the deck printed: $$(bash \
+	    corners/printed_figures.sh $$log)"; fi; \
 	  echo; } > $@
 
 # The tests that CI runs

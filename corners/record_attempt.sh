@@ -46,8 +46,8 @@ mkdir -p "$(dirname "$out")"
     # a run without samples: every figure that the deck printed, since signoff's line is cut short
     if [ -f "$run/spec/$bench/$corner/run.log" ]; then
       echo
-      echo "$bench $corner, as the deck printed: $(sed -n 's/^\([a-z][a-z0-9_]*\) = \([^ ]*\)$/\1=\2/p' \
-        "$run/spec/$bench/$corner/run.log" | paste -sd, - | sed 's/,/, /g')"
+      echo "$bench $corner, as the deck printed: $(bash "$root/corners/printed_figures.sh" \
+        "$run/spec/$bench/$corner/run.log")"
     fi
     echo
   done
