@@ -7,9 +7,10 @@ vddd vddd 0 dc {vdd}
 vssa vssa 0 dc 0
 vssd vssd 0 dc 0
 
-* strip, and the charge as a 20 ns current pulse
+* strip, and the charge
+.include charge.spice
 xstrip in sig 0 strip
-iq sig 0 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+xq sig 0 charge_pulse charge={qin} start={tq}
 
 * reference current and threshold, through their source impedances; the reference current has
 * its own supply, so that the channel's supplies carry only the channel

@@ -12,13 +12,16 @@ achrun enc: noise of the front end at the hold node, over its charge gain, strip
 .include ../cells/achrun_rundown.spice
 .include ../cells/achrun_comp.spice
 .include strip.spice
+.include charge.spice
 .include frontend.spice
 
 .param vdd=1.2 qin=4f tq=2u cdet=10p
 
 vdd vdd 0 {vdd}
 xstrip in sig 0 strip cdet={cdet}
-iq sig 0 dc 0 ac 1 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+xq sig 0 charge_pulse charge={qin} start={tq}
+* input of the noise analysis
+iac sig 0 dc 0 ac 1
 
 * tracking, sink off
 vtrk trk 0 dc {vdd}
@@ -49,7 +52,7 @@ set csa_op = "$&csa_op"
 
 * integrated output noise; the sparse solver, since KLU breaks .noise
 delete all
-noise v(hold) iq dec 20 100 200meg
+noise v(hold) iac dec 20 100 200meg
 setplot noise2
 let noise_uv = onoise_total * 1e6
 echo "noise_uv = $&noise_uv"

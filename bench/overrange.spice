@@ -20,9 +20,9 @@ achrun overrange: 8 fC alone, 100 fC, then 8 fC at the minimum event spacing and
 
 * A trigger every 10 us from tq, with 8 fC at tq (channel.spice's charge), 100 fC at tq + spacing,
 * and 8 fC at tq + 2 spacing and 10 us after that; the triggers between them convert no charge.
-iq100 sig 0 pwl(0 0 {tq+spacing} 0 {tq+spacing+1n} {100f/20n} {tq+spacing+21n} {100f/20n} {tq+spacing+22n} 0)
-iq8a sig 0 pwl(0 0 {tq+2*spacing} 0 {tq+2*spacing+1n} {8f/20n} {tq+2*spacing+21n} {8f/20n} {tq+2*spacing+22n} 0)
-iq8b sig 0 pwl(0 0 {tq+2*spacing+10u} 0 {tq+2*spacing+10u+1n} {8f/20n} {tq+2*spacing+10u+21n} {8f/20n} {tq+2*spacing+10u+22n} 0)
+xq100 sig 0 charge_pulse charge=100f start={tq+spacing}
+xq8a sig 0 charge_pulse charge=8f start={tq+2*spacing}
+xq8b sig 0 charge_pulse charge=8f start={tq+2*spacing+10u}
 vspacing pspacing 0 dc {spacing}
 
 * A looser relative tolerance halves the run's CPU time, and xtrtol gives the step control its

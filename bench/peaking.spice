@@ -12,13 +12,14 @@ achrun peaking: CSA, feedback and shaper with the hold load, 8 fC on a 10 pF str
 .include ../cells/achrun_rundown.spice
 .include ../cells/achrun_comp.spice
 .include strip.spice
+.include charge.spice
 .include frontend.spice
 
 .param vdd=1.2 qin=8f tq=2u thold=1 trun=1
 
 vdd vdd 0 {vdd}
 xstrip in sig 0 strip
-iq sig 0 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+xq sig 0 charge_pulse charge={qin} start={tq}
 
 * track falls thold after the charge, and the sink runs the held value down from trun
 vtrk trk 0 pwl(0 {vdd} {tq+thold} {vdd} {tq+thold+0.1n} 0)

@@ -11,6 +11,7 @@ achrun recovery: shaper baseline after a 100 fC over-range event, and the CSA af
 .include ../cells/achrun_sh.spice
 .include ../cells/achrun_rundown.spice
 .include ../cells/achrun_comp.spice
+.include charge.spice
 .include frontend.spice
 
 .param vdd=1.2 qin=100f tq=2u vstart={vdd} tramp=1n
@@ -26,7 +27,7 @@ cdet sig back 10p
 ileak back sig dc 0.2n
 rstrip sig pad 50
 .ends strip_source
-iq sig 0 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+xq sig 0 charge_pulse charge={qin} start={tq}
 
 * tracking, sink off
 vtrk trk 0 dc {vdd}

@@ -12,13 +12,14 @@ achrun tail: a 16 fC event's tail at the hold instants of events 10 us and 20 us
 .include ../cells/achrun_rundown.spice
 .include ../cells/achrun_comp.spice
 .include strip.spice
+.include charge.spice
 .include frontend.spice
 
 .param vdd=1.2 qin=16f tq=2u
 
 vdd vdd 0 {vdd}
 xstrip in sig 0 strip
-iq sig 0 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+xq sig 0 charge_pulse charge={qin} start={tq}
 
 * Track through the tail; after the later hold instant the baseline is held and run down for
 * 0.4 us, which gives this sample's step.

@@ -12,6 +12,7 @@ achrun train: 41 events of 16 fC at the minimum spacing, the last against the fi
 .include ../cells/achrun_rundown.spice
 .include ../cells/achrun_comp.spice
 .include strip.spice
+.include charge.spice
 .include frontend.spice
 
 .param vdd=1.2 qin=16f tq=2u spacing=20u events=41
@@ -19,7 +20,7 @@ achrun train: 41 events of 16 fC at the minimum spacing, the last against the fi
 
 vdd vdd 0 {vdd}
 xstrip in sig 0 strip
-iq sig 0 pulse(0 {qin/20n} {tq} 1n 1n 20n {spacing})
+xq sig 0 charge_pulse charge={qin} start={tq} period={spacing}
 
 * Time points at the first and the last hold instant, where the transient's own steps may be long.
 vmark mark 0 pwl(0 0 {tq+0.9875u} 0 {tq+0.9875u+1n} 0 {tlast+0.9875u} 0 {tlast+0.9875u+1n} 0)

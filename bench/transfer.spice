@@ -22,10 +22,10 @@ achrun transfer: whole channel converting 0, 2, 4, 8 and 16 fC, one run each
 * at tlead, then 2, 4, 8 and 16 fC every tperiod from tq, each with its trigger. The 0 fC event
 * leaves no tail, so the 2 fC event follows it as soon as its code is out; the others wait 10 us
 * for the shaper's tail of the one before.
-iq2 sig 0 pwl(0 0 {tq} 0 {tq+1n} {2f/20n} {tq+21n} {2f/20n} {tq+22n} 0)
-iq4 sig 0 pwl(0 0 {tq+tperiod} 0 {tq+tperiod+1n} {4f/20n} {tq+tperiod+21n} {4f/20n} {tq+tperiod+22n} 0)
-iq8 sig 0 pwl(0 0 {tq+2*tperiod} 0 {tq+2*tperiod+1n} {8f/20n} {tq+2*tperiod+21n} {8f/20n} {tq+2*tperiod+22n} 0)
-iq16 sig 0 pwl(0 0 {tq+3*tperiod} 0 {tq+3*tperiod+1n} {16f/20n} {tq+3*tperiod+21n} {16f/20n} {tq+3*tperiod+22n} 0)
+xq2 sig 0 charge_pulse charge=2f start={tq}
+xq4 sig 0 charge_pulse charge=4f start={tq+tperiod}
+xq8 sig 0 charge_pulse charge=8f start={tq+2*tperiod}
+xq16 sig 0 charge_pulse charge=16f start={tq+3*tperiod}
 vperiod pperiod 0 dc {tperiod}
 vlead_time plead 0 dc {tlead}
 

@@ -3,6 +3,7 @@ achrun model: held amplitude against charge, front end and hold path at one corn
 .include @NETLIST@
 .include @STDCELL@
 .include @BENCH@/strip.spice
+.include @BENCH@/charge.spice
 .include @BENCH@/frontend.spice
 
 * the charge at 0.61 us and the hold instant of the channel decks: the logic lowers track 39.6
@@ -11,7 +12,7 @@ achrun model: held amplitude against charge, front end and hold path at one corn
 
 vdd vdd 0 {vdd}
 xstrip in sig 0 strip
-iq sig 0 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+xq sig 0 charge_pulse charge={qin} start={tq}
 vtrk trk 0 pwl(0 {vdd} {tq+thold} {vdd} {tq+thold+0.1n} 0)
 vrden rden 0 dc 0
 * holder off from the logic's accept of the trigger, 65 ns after it at this phase

@@ -3,13 +3,16 @@ achrun model: output noise at the hold node and the charge gain, 10 pF strip wit
 .include @NETLIST@
 .include @STDCELL@
 .include @BENCH@/strip.spice
+.include @BENCH@/charge.spice
 .include @BENCH@/frontend.spice
 
 .param qin=4f tq=0.61u
 
 vdd vdd 0 {vdd}
 xstrip in sig 0 strip
-iq sig 0 dc 0 ac 1 pwl(0 0 {tq} 0 {tq+1n} {qin/20n} {tq+21n} {qin/20n} {tq+22n} 0)
+xq sig 0 charge_pulse charge={qin} start={tq}
+* input of the noise analysis
+iac sig 0 dc 0 ac 1
 vtrk trk 0 dc {vdd}
 vrden rden 0 dc 0
 * holder off from the logic's accept of the trigger, 65 ns after it at this phase
@@ -30,7 +33,7 @@ op
 let hold_op = v(hold)
 echo "noise_hold_op_v = $&hold_op"
 delete all
-noise v(hold) iq dec 20 100 200meg
+noise v(hold) iac dec 20 100 200meg
 setplot noise1
 wrdata noise.data onoise_spectrum
 
