@@ -25,7 +25,7 @@ DECKS = [
 
 # The decks' time parameters are shortened so that every source's first pulse falls inside 30 us.
 DECK = """charge delivered by one source line
-{include}
+.include {shared}
 .param qin=8f tq=1u tperiod=4u spacing=4u
 vsig sig 0 dc 0
 vstated stated 0 dc {stated}
@@ -91,9 +91,8 @@ def first_pulse_ratio(path):
 
 
 def delivered(line, tmp_path, stated=None):
-    include = f".include {SHARED}" if SHARED.is_file() else ""
     deck = tmp_path / "charge.spice"
-    deck.write_text(DECK.format(include=include, stated=stated or stated_charge(line), line=line))
+    deck.write_text(DECK.format(shared=SHARED, stated=stated or stated_charge(line), line=line))
     run = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=60, cwd=tmp_path)
     if run.returncode or re.search(r"\berror\b", run.stdout + run.stderr, re.I):
         raise AssertionError(f"ngspice failed on {line!r}:\n{run.stdout}\n{run.stderr}")
