@@ -50,12 +50,9 @@ two crossings that the block benches show worst.
      - 1.08 V
      - 70 C
 
-The run of commit 8387408 gave these figures (doc/record/crossings.md, extracted core; worst over
+The run of commit 9d3d1b3 gave these figures (doc/record/crossings.md, extracted core; worst over
 a row's strips, supply ramps or samples). A figure that misses its row is marked with an
-asterisk. corners/tables.py writes this table and the two below from the records. signoff left
-vref_sh_quiet unjudged at four crossings, where vref_sh moved by about 2 uV and it took the
-figure for one printed without its unit; the table gives the figure that the bench printed
-there, and the channel's configuration now states that the peaking bench prints it in mV.
+asterisk. corners/tables.py writes this table and the two below from the records.
 
 .. list-table::
    :header-rows: 1
@@ -100,36 +97,36 @@ there, and the channel's configuration now states that the peaking bench prints 
      - 0.831
      - 1.199
      - 1.168
-     - 0.993
+     - 0.992
      - 1.002
      - us
    * - vref_sh_quiet (at most 0.1)
-     - 0.0066
-     - 0.0017 (printed)
-     - 0.0018 (printed)
-     - 0.0020 (printed)
-     - 0.0020 (printed)
+     - 0.0055
+     - 0.0016
+     - 0.0018
+     - 0.0019
+     - 0.0019
      - mV
    * - held_linearity_8fc (at least -0.5, at most 0.5)
-     - -0.011
-     - -0.177
-     - -0.032
-     - -0.117
-     - -0.426
+     - -0.015
+     - -0.166
+     - -0.023
+     - -0.114
+     - -0.407
      - LSB
    * - enc (at most 900)
-     - 458
-     - 565
-     - 470
-     - 467
-     - 528
+     - 481
+     - 594
+     - 494
+     - 490
+     - 554
      - e
    * - enc_quiet (at most 550)
-     - 458
-     - 565 *
-     - 470
-     - 467
-     - 528
+     - 481
+     - 594 *
+     - 494
+     - 490
+     - 554 *
      - e
    * - lv_pedestal_sigma, 20 samples (at most 2)
      - 0.70
@@ -153,18 +150,18 @@ there, and the channel's configuration now states that the peaking bench prints 
      - 6.11
      - us
    * - event_spacing_mismatch, 10 us, 20 samples (at least -0.5, at most 0.5)
-     - 0.74 *
-     - 0.68 *
-     - 0.92 *
-     - 0.66 *
-     - 0.65 *
+     - 0.70 *
+     - 0.64 *
+     - 0.87 *
+     - 0.62 *
+     - 0.61 *
      - LSB
    * - event_spacing_mismatch_20us, 20 samples (at least -0.5, at most 0.5)
-     - 0.42
-     - -0.31
-     - -0.41
-     - 0.37
-     - 0.38
+     - 0.40
+     - -0.29
+     - -0.38
+     - 0.34
+     - 0.36
      - LSB
 
 The block benches show ss_fastrc_0c (earliest peak, largest step) and ff_slowrc_70c_1v08 (latest
@@ -184,34 +181,35 @@ converts at those two:
      - overflow
    * - ss_fastrc_0c
      - 20
-     - 42
-     - 63
-     - 107
-     - 193
-     - 173
+     - 41
+     - 61
+     - 103
+     - 185
+     - 165
      - 0
    * - ff_slowrc_70c_1v08
      - 27
-     - 49
-     - 72
-     - 116
-     - 205
-     - 178
+     - 48
+     - 69
+     - 112
+     - 197
+     - 170
      - 0
 
 Every transfer row holds at both.
 
-Two cases fail at the crossings:
+Two rows fail at the crossings:
 
 - The tail 10 us after a 16 fC event misses at every crossing, as it does at the slow locked
   corners, for the reasons in the design note; the row is listed in signoff/pending.
-- The quieter front end's ENC, at most 550 e at the locked corners, is 565 e at ff, slow
+- The quieter front end's ENC, whose aim is 550 e, is 594 e at ff transistors with slow
   passives, 1.08 V and 70 C, where the longer R C of the shaper and the slower reset both add
-  noise. The specification's 900 e and its stretch goal of 700 e hold there. It is listed in
-  signoff/pending with its figure.
+  noise, and 554 e at sf, 1.08 V and 70 C. It also misses at the locked corners ss_70c and
+  ff_70c. The specification's 900 e and its stretch goal of 700 e hold everywhere. Each miss is
+  listed in signoff/pending with its figure.
 
 The case at ss, 1.32 V, 0 C that an earlier run of commit 5332fca found (one sample of 20 at
--0.60 LSB 20 us after 16 fC) now holds: -0.41 to 0.39 LSB over the 20 samples, since the
+-0.60 LSB 20 us after 16 fC) now holds: -0.38 to 0.37 LSB over the 20 samples, since the
 replica's tail units are 1.02 um wide (Design failures, Over-range and the 20 us tail at the
 slow corners after the holder's gate). The three attempts that were recorded at that crossing
 stay in doc/record/attempts (Design failures, Tail at ss, 1.32 V, 0 C).
@@ -219,7 +217,7 @@ stay in doc/record/attempts (Design failures, Tail at ss, 1.32 V, 0 C).
 One case was found and mended in an earlier crossing run of the same benches: vref_sh moved by
 0.1002 mV at ff_slowrc_70c_1v08, against 0.1 mV, through the shaper's vref track beside fb and
 hts (Design failures). The row vref_sh_quiet, on the peaking bench, runs at every crossing and
-every locked corner; it is now a few uV everywhere.
+every locked corner; it is now a few uV everywhere, and signoff judges it at every crossing.
 
 Pedestal over 200 samples
 -------------------------
@@ -259,7 +257,7 @@ Over-range recovery
 ``make overrange`` runs the whole channel (corners/overrange.toml) with a trigger every 10 us:
 8 fC alone, no charge, 100 fC, no charge, then 8 fC 20 us after the 100 fC event (the minimum
 event spacing) and 8 fC again 10 us later. Codes are read 9 us after each trigger. The run of
-commit b8064f1 (doc/record/overrange.md, extracted core) gave:
+commit 9d3d1b3 (doc/record/overrange.md, extracted core) gave:
 
 .. list-table::
    :header-rows: 1
@@ -273,41 +271,41 @@ commit b8064f1 (doc/record/overrange.md, extracted core) gave:
      - 8 fC, 30 us after
      - shaper within half a step after (us)
    * - tt
-     - 114
+     - 110
      - 24
      - 255, ovf set
      - 24
-     - 115
-     - 115
+     - 111
+     - 111
      - 11.8
    * - ss_0c
-     - 118
+     - 114
      - 29
      - 255, ovf set
      - 30
-     - 119
-     - 119
+     - 114
+     - 115
      - 11.9
    * - ss_70c
-     - 117
+     - 113
      - 29
      - 255, ovf set
-     - 32
-     - 117
-     - 118
-     - 17.0
+     - 31
+     - 113
+     - 114
+     - 14.4
    * - ff_70c
-     - 106
+     - 102
      - 20
      - 255, ovf set
      - 19
-     - 106
-     - 106
-     - 16.6
+     - 102
+     - 102
+     - 14.8
 
 100 fC reads 255 with ovf set at every corner, and the logic converts every later event, so no
 state sticks. The 8 fC events 20 and 30 us after it read within one code of the lone one at
-every corner (one code high at tt and ss_0c, the same at ff_70c, the same and one high at
+every corner (one code high at tt, the same at ff_70c, the same and one high at ss_0c and
 ss_70c), which is the code's own quantisation; the front end's row overrange_recovery puts the
 shaper output -0.40 to 0.17 LSB from its baseline at that hold instant. The last column is the
 last time after the 100 fC charge that the shaper output is more than half a nominal step
@@ -319,7 +317,7 @@ Recovery and power-up
 ---------------------
 
 ``make -j4 recovery`` runs bench/recovery.spice (corners/recovery.toml) at CI's four corners on
-commit 8387408 (doc/record/recovery.md, extracted core). The front end tracks 100 fC from its
+commit 9d3d1b3 (doc/record/recovery.md, extracted core). The front end tracks 100 fC from its
 operating point for 420 us with the holder off for 10 us from the trigger, as the logic does,
 then powers up from a 10 us supply ramp and runs for 60 ms. The strip's leakage is a 0.2 nA
 source in this deck, because its diode stopped the power-up run (Design failures).
@@ -332,23 +330,23 @@ source in this deck, because its diode stopped the power-up run (Design failures
      - recovery to one step (us)
      - power-up, shaper within one step (ms)
    * - tt
-     - 1.4, -0.4, 0.2, 1.6
+     - 1.4, -0.3, 0.3, 1.5
      - 9.6
      - 6.3
    * - ss_0c
-     - 9.0, -0.9, -0.6, 0.1
+     - 8.6, -0.8, -0.5, 0.2
      - 11.4
      - 9.4
    * - ss_70c
-     - 12.2, 0.1, 0.2, 1.3
-     - 12.7
+     - 10.9, -0.0, 0.3, 1.2
+     - 12.2
      - 7.8
    * - ff_70c
-     - -1.5, -0.4, 1.5, 1.1
+     - -1.3, -0.1, 1.7, 1.0
      - 7.7
      - 4.0
 
-The shaper output is back within one step (2.5 mV) of its baseline 7.7 to 12.7 us after 100 fC,
-and at most 0.9 mV from it 20 us after, where the next event may come. Power-up settling is set
+The shaper output is back within one step (2.5 mV) of its baseline 7.7 to 12.2 us after 100 fC,
+and at most 0.8 mV from it 20 us after, where the next event may come. Power-up settling is set
 by the reset charging the strip node with its sub-nA current and then by the baseline holder,
 and lies under 10 ms at every corner.

@@ -108,7 +108,7 @@ about 1.05 us plus 257 clocks, 7.5 us, and a trigger during a conversion is igno
 The logic also takes the shaper's baseline holder off from the accepted trigger for 400 clocks
 (10 us), or until the conversion has ended if that is later, through an internal line
 holder_en, so that a train of full-scale events keeps its baseline. Of 41 events of 16 fC 20 us
-apart with the strip's leakage, the last is held 0.19 to 0.27 LSB above the first over the four
+apart with the strip's leakage, the last is held 0.19 to 0.26 LSB above the first over the four
 corners (train_tail, front end with the extracted core, CI's run), so full-scale events every
 20 us are a sustained rate that the channel holds.
 
@@ -116,14 +116,14 @@ corners (train_tail, front end with the extracted core, CI's run), so full-scale
    :alt: Model code against charge at tt with the five codes of the transfer bench on the transistors
 
 The model line is the error model at tt; the points are the codes of the whole channel on the
-transistors with the extracted core, 24, 46, 69, 114 and 205 for 0, 2, 4, 8 and 16 fC (transfer
-bench at tt). Both come from ``make plots`` on commit 75748a8 (doc/record/plots.md).
+transistors with the extracted core, 24, 45, 67, 110 and 196 for 0, 2, 4, 8 and 16 fC (transfer
+bench at tt). Both come from ``make plots`` on commit 9d3d1b3 (doc/record/plots.md).
 
 Results
 -------
 
 The table is spec/table.md of CI's whole ``signoff run signoff/achrun.toml`` on a clean clone of
-commit bc2cb19, condensed, with a column for the netlist: "extracted core" means the drawn CSA,
+commit a1b6bd5, condensed, with a column for the netlist: "extracted core" means the drawn CSA,
 feedback and shaper from their reduced extraction and the other blocks as schematics with
 estimated wire loads; "schematic" means no drawn block takes part; "model" means a figure of the
 Python error model, whose block parameters come from runs with the extracted core. signoff's
@@ -144,13 +144,13 @@ the same CI run.
      - netlist
    * - Code span for 16 fC above the 0 fC code, typical corner
      - 150 to 210
-     - 181
+     - 172
      - codes
      - tt
      - extracted core
    * - Smallest code step between 0, 2, 4, 8 and 16 fC
      - at least 1
-     - 21
+     - 20
      - codes
      - ff_70c
      - extracted core
@@ -162,7 +162,7 @@ the same CI run.
      - extracted core
    * - Code span for 16 fC above the 0 fC code
      - 150 to 210
-     - 173 (181 at most)
+     - 165 (172 at most)
      - codes
      - ff_70c
      - extracted core
@@ -174,19 +174,19 @@ the same CI run.
      - extracted core
    * - Shaper peaking time, 10 pF strip
      - 0.7 to 1.3
-     - 1.201 (0.824 at least)
+     - 1.200 (0.824 at least)
      - us
      - ss_70c
      - extracted core
    * - ENC from .noise, 10 pF and 0.2 nA
      - at most 900 (goal 700)
-     - 549
+     - 576
      - e
      - ff_70c
      - extracted core
    * - ENC of the quieter front end (project row)
      - at most 550
-     - 549
+     - 576 (missed)
      - e
      - ff_70c
      - extracted core
@@ -198,7 +198,7 @@ the same CI run.
      - extracted core
    * - Code for 8 fC in each of 10 mismatch samples
      - at least 1, no overflow
-     - 115 to 119
+     - 110 to 115
      - codes
      - ss_0c, ss_70c
      - extracted core
@@ -236,19 +236,19 @@ the same CI run.
      - at most 3
      - 1
      - LSB
-     - ss_70c
+     - ss_0c
      - model and extracted core
    * - Model against transistors, hold node as the sink starts, 8 fC
      - -0.5 to 0.5
      - -0.21
      - LSB
-     - tt
+     - ss_70c
      - model and extracted core
    * - Model against transistors, hold node as the comparator falls, 8 fC
      - -0.3 to 0.3
      - -0.08
      - LSB
-     - tt
+     - ss_0c
      - model and extracted core
    * - Model against transistors, count between, 8 fC
      - -1 to 1
@@ -258,13 +258,13 @@ the same CI run.
      - model and extracted core
    * - Model INL, 0 to 16 fC (stretch)
      - at most 0.5
-     - 0.28
+     - 0.26
      - LSB
      - ss_70c
      - model
    * - The model's span for 16 fC
      - 150 to 210
-     - 174 to 182
+     - 166 to 173
      - codes
      - every corner
      - model
@@ -300,13 +300,13 @@ the same CI run.
      - OpenROAD
    * - vref_sh movement during a 16 fC pulse
      - at most 0.1
-     - 0.0032
+     - 0.0030
      - mV
      - ss_0c
      - extracted core
    * - Tail of 16 fC at the next hold instant, 10 us later, whole channel
      - -0.5 to 0.5
-     - 0.21
+     - 0.20
      - LSB
      - tt
      - extracted core
@@ -324,31 +324,31 @@ the same CI run.
      - extracted core
    * - Held amplitude for 8 fC against the line from 0 to 16 fC
      - -0.5 to 0.5
-     - -0.34
+     - -0.30
      - LSB
      - ss_0c
      - extracted core
    * - Tail of 16 fC 10 us later, 20 mismatch samples
      - -0.5 to 0.5
-     - 0.94 (missed)
+     - 0.89 (missed)
      - LSB
      - ss_0c
      - extracted core
    * - Tail of 16 fC 20 us later, 20 mismatch samples
      - -0.5 to 0.5
-     - -0.42
+     - -0.38
      - LSB
      - ss_0c
      - extracted core
    * - 41st of 16 fC events 20 us apart with leakage, against the first
      - -0.5 to 0.5
-     - 0.27
+     - 0.26
      - LSB
      - ss_70c
      - extracted core
    * - Shaper output 20 us after 100 fC, at the hold instant
      - -0.5 to 0.5
-     - -0.40
+     - -0.37
      - LSB
      - ss_0c
      - extracted core
@@ -359,8 +359,10 @@ the same CI run.
      - ss_70c
      - schematic
 
-Every row is met except the tail 10 us after a full-scale event over mismatch, which is the
-reason for the 20 us event spacing (signoff/pending lists it with its three recorded attempts).
+Every row of the specification is met. Two of the project's own rows are missed and listed in
+signoff/pending: the tail 10 us after a full-scale event over mismatch, which is the reason for
+the 20 us event spacing (with its three recorded attempts), and the quieter front end's ENC,
+560 e at ss_70c and 576 e at ff_70c against its aim of 550 e.
 
 Error model
 -----------
@@ -374,7 +376,7 @@ synchroniser adds two counts. The code noise is the ENC carried through the held
 run-down step. The INL is taken against the straight line through the 0 and 16 fC ends of the
 model's code before rounding, in steps of 0.25 fC.
 
-.. list-table:: Model parameters and figures (make plots on commit 75748a8, extracted core)
+.. list-table:: Model parameters and figures (make plots on commit 9d3d1b3, extracted core)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -389,10 +391,10 @@ model's code before rounding, in steps of 0.25 fC.
      - 1.20
      - 0.82
    * - held gain (mV/fC)
-     - 27.7
-     - 24.9
-     - 24.6
-     - 29.4
+     - 26.3
+     - 23.8
+     - 23.5
+     - 28.0
    * - comparator offset (mV)
      - -0.57
      - -0.97
@@ -409,15 +411,15 @@ model's code before rounding, in steps of 0.25 fC.
      - 2.23
      - 2.72
    * - step as the sink is switched in (mV)
-     - -0.80
-     - -1.01
-     - -1.13
-     - -0.16
+     - -0.72
+     - -0.99
+     - -1.10
+     - -0.06
    * - ENC (e)
-     - 492
-     - 469
-     - 534
-     - 550
+     - 516
+     - 493
+     - 561
+     - 577
    * - code noise (LSB rms)
      - 0.89
      - 0.84
@@ -429,33 +431,33 @@ model's code before rounding, in steps of 0.25 fC.
      - 28
      - 19
    * - model code for 8 fC
-     - 114
-     - 118
-     - 116
-     - 106
+     - 110
+     - 113
+     - 112
+     - 102
    * - transistor code for 8 fC
+     - 110
      - 114
-     - 118
-     - 117
-     - 106
+     - 113
+     - 102
    * - model span for 16 fC (codes)
-     - 182
-     - 180
-     - 178
-     - 174
+     - 173
+     - 171
+     - 169
+     - 166
    * - model INL (LSB)
-     - 0.15
-     - 0.28
-     - 0.28
+     - 0.14
+     - 0.25
      - 0.26
+     - 0.25
 
 .. image:: model_inl.png
-   :alt: Model INL against charge at the four corners, a bow of 0.15 to 0.28 LSB at mid-scale
+   :alt: Model INL against charge at the four corners, a bow of 0.14 to 0.26 LSB at mid-scale
 
 The INL is the held value's curvature, largest at mid-scale. The run-down is taken as straight;
-its fit leaves at most 0.24 mV (0.1 LSB) of residual, which the model does not carry. The droop
-with the sink steered away is below 0.0011 LSB per microsecond at every corner (make plots on
-commit 75748a8).
+its fit leaves at most 0.22 mV (0.1 LSB) of residual, which the model does not carry. The droop
+with the sink steered away is below 0.0007 LSB per microsecond at every corner (make plots on
+commit 9d3d1b3).
 
 Shaped pulse
 ------------
@@ -464,22 +466,23 @@ Shaped pulse
    :alt: Hold node against time after an 8 fC charge at the four corners, peaking at 0.8 to 1.2 us
 
 The hold node tracks the shaper output for 8 fC at the four corners (model bench in make plots
-on commit 75748a8, extracted core). The held value lies within 1.9% of the peak at every corner
+on commit 9d3d1b3, extracted core). The held value lies within 1.9% of the peak at every corner
 (peaking, CI's run).
 
 Noise
 -----
 
-The ENC is 491, 468, 533 and 549 e at tt, ss_0c, ss_70c and ff_70c with a 10 pF strip and
-0.2 nA of leakage (enc, extracted core, CI's run), under the specification's 900 e, its stretch
-goal of 700 e and the project's 550 e (enc_quiet). At the crossing of ff transistors with slow
-passives at 1.08 V and 70 C it is 565 e (make crossings), which misses the 550 e and is listed
-in signoff/pending. ngspice has no periodic noise analysis, so this is an estimate from .noise
+The ENC is 515, 492, 560 and 576 e at tt, ss_0c, ss_70c and ff_70c with a 10 pF strip and
+0.2 nA of leakage (enc, extracted core, CI's run), under the specification's 900 e and its
+stretch goal of 700 e. The project's aim of 550 e (enc_quiet) is missed at ss_70c and ff_70c,
+and at the crossings of ff transistors with slow passives at 1.08 V and 70 C (594 e) and of sf
+transistors at 1.08 V and 70 C (554 e, make crossings); each miss is listed in
+signoff/pending. ngspice has no periodic noise analysis, so this is an estimate from .noise
 of the front end while tracking, divided by the charge gain at the peak. The hold switch's kT/C
 noise on 4 pF (32 uV) and the comparator's noise are not in it. At the held gain this is 0.84 to
 0.95 LSB rms of code noise (model).
 
-.. list-table:: ENC by block and by main device, root-sum-square shares (enc_breakdown in make plots on commit 75748a8, extracted core)
+.. list-table:: ENC by block and by main device, root-sum-square shares (enc_breakdown in make plots on commit 9d3d1b3, extracted core)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -487,46 +490,46 @@ noise on 4 pF (32 uV) and the comparator's noise are not in it. At the held gain
      - tt
      - ff_70c
    * - achrun_csa
-     - 355
-     - 407
+     - 372
+     - 427
    * - of which the input device xm1
-     - 288
-     - 336
+     - 302
+     - 353
    * - of which the fold sink xm2
-     - 170
-     - 189
+     - 179
+     - 198
    * - achrun_feedback
-     - 237
-     - 278
-   * - of which the reset (xmk4 156 and 188, xmt 101 and 119)
-     - 203
-     - 241
-   * - of which the pz fold's source, sink and the replica
-     - 77, 65, 68
-     - 85, 72, 81
-   * - achrun_shaper
-     - 212
+     - 249
+     - 292
+   * - of which the reset (xmk4 164 and 198, xmt 106 and 125)
      - 213
+     - 253
+   * - of which the pz fold's source, sink and the replica
+     - 82, 69, 72
+     - 89, 76, 86
+   * - achrun_shaper
+     - 223
+     - 223
    * - of which R1
-     - 137
-     - 140
+     - 144
+     - 147
    * - of which the amplifier
-     - 124
-     - 122
+     - 131
+     - 128
    * - achrun_ref
-     - 76
-     - 68
+     - 80
+     - 72
    * - strip (leakage shot noise and its diode)
-     - 71
-     - 75
+     - 74
+     - 78
    * - achrun_bias
-     - 57
-     - 56
+     - 60
+     - 58
    * - total
-     - 491
-     - 549
+     - 515
+     - 576
 
-.. list-table:: ENC against the strip's capacitance (make enc-cdet on commit 75748a8, extracted core)
+.. list-table:: ENC against the strip's capacitance (make enc-cdet on commit 9d3d1b3, extracted core)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -536,17 +539,17 @@ noise on 4 pF (32 uV) and the comparator's noise are not in it. At the held gain
      - 10 pF
      - 20 pF
    * - tt
-     - 348
-     - 392
-     - 491
-     - 730
+     - 365
+     - 411
+     - 515
+     - 767
    * - ff_70c, the worst corner at 10 pF
-     - 387
-     - 437
-     - 549
-     - 817
+     - 406
+     - 459
+     - 576
+     - 858
 
-Between 10 and 20 pF the ENC grows by about 24 e/pF at tt and 27 e/pF at ff_70c, the series
+Between 10 and 20 pF the ENC grows by about 25 e/pF at tt and 28 e/pF at ff_70c, the series
 noise of the input device on the larger input capacitance.
 
 Power
@@ -557,7 +560,7 @@ logic (power bench in CI's run, logic as kit transistors), within the specificat
 The logic's ten flip-flops that hold the baseline holder off after each trigger raised it from
 17.4 uW; before the front end was made quieter the channel took 177.7 uW, and the 188.8 uW is
 listed in signoff/pending against that aim. The analog power by block is the quiescent power at
-tt while tracking (block_power in make plots on commit 75748a8).
+tt while tracking (block_power in make plots on commit 9d3d1b3).
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +639,7 @@ baseline holder then settles the shaper. Power-up settling is the last time that
 output is one step (2.5 mV) from its operating point. An over-range event of 100 fC clips the
 CSA, which the reset then discharges at its full tail current while the replica follows it;
 recovery is the last time that the shaper output is one step from its baseline. Both come from
-``make recovery`` on commit 8387408 (doc/record/recovery.md), front end with the extracted core,
+``make recovery`` on commit 9d3d1b3 (doc/record/recovery.md), front end with the extracted core,
 tracking, with the holder off for 10 us from the trigger as the logic holds it.
 
 .. list-table::
@@ -656,22 +659,22 @@ tracking, with the holder off for 10 us from the trigger as the logic holds it.
    * - recovery from 100 fC, within one step (us)
      - 9.6
      - 11.4
-     - 12.7
+     - 12.2
      - 7.7
    * - shaper offset 20 us after 100 fC (mV)
-     - -0.4
-     - -0.9
-     - 0.1
-     - -0.4
+     - -0.3
+     - -0.8
+     - 0.0
+     - -0.1
    * - shaper output at the hold instant 20 us after 100 fC (LSB, overrange_recovery, CI's run)
-     - -0.24
-     - -0.40
-     - 0.17
-     - -0.23
+     - -0.19
+     - -0.37
+     - 0.03
+     - -0.14
 
 A 100 fC event reads 255 with ovf set, and the logic converts every later event. On the whole
 channel 8 fC events 20 and 30 us after 100 fC read within one code of a lone 8 fC event at all
-four corners (make overrange on commit b8064f1, doc/record/overrange.md), so the event spacing
+four corners (make overrange on commit 9d3d1b3, doc/record/overrange.md), so the event spacing
 after an over-range event is the same 20 us as after any other. Power-up settling is under
 10 ms at every corner, and bias start-up alone takes at most 8.0 us.
 
@@ -679,12 +682,12 @@ Event spacing
 -------------
 
 Events must be at least 20 us apart. At that spacing the tail of a full-scale event moves the
-next code by -0.42 to 0.40 LSB over 20 mismatch samples at ss_0c and ss_70c
-(event_spacing_mismatch_20us, CI's run), and by -0.41 to 0.42 LSB at the five crossings of the
-specification's ranges (make crossings on commit 8387408). 10 us later it moves it by up to
-0.94 LSB, which misses the 0.5 LSB of the project's row, and that row is listed in
+next code by -0.38 to 0.38 LSB over 20 mismatch samples at ss_0c and ss_70c
+(event_spacing_mismatch_20us, CI's run), and by -0.38 to 0.40 LSB at the five crossings of the
+specification's ranges (make crossings on commit 9d3d1b3). 10 us later it moves it by up to
+0.89 LSB, which misses the 0.5 LSB of the project's row, and that row is listed in
 signoff/pending as out of reach after three recorded attempts. A train of 41 full-scale events
-20 us apart with the strip's leakage holds its last event within 0.27 LSB of the first
+20 us apart with the strip's leakage holds its last event within 0.26 LSB of the first
 (train_tail), so 20 us is also the sustained full-scale rate.
 
 Threshold return
@@ -694,6 +697,6 @@ The hold node is referred to vssa through the hold capacitor, while vth comes fr
 a voltage between vth's return and vssa moves the code. A steady offset moves the baseline with
 vth (vref_sh = vth + 50 mV) and the code by -0.0006 to -0.0014 codes per mV; an offset that
 arrives after the hold instant moves it by -0.37 to -0.45 codes per mV over the four corners
-(vth_return in make plots on commit 75748a8). vth's source must therefore return to vssa by its
+(vth_return in make plots on commit 9d3d1b3). vth's source must therefore return to vssa by its
 own line, carrying no other current, so that no ground drop of the channel or the logic appears
 between them during a conversion.

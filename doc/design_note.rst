@@ -14,12 +14,14 @@ Signal path
 -----------
 
 A charge Q arriving on the strip pulls the CSA input down, and the CSA output steps up by Q/Cf
-with Cf = 250 fF (32 mV at 8 fC in theory, 30 mV in the peaking run at tt). The CSA is a
-PMOS-input folded cascode (input 640u/0.5u at 77 uA, fold sink 80 uA, cascode branch 4 uA)
-with its output baseline at vref_csa, 0.40 to 0.52 V over the corners, set by a Krummenacher
-reset. The reset's tail of about 1.7 nA gives a large-signal decay time of 8 to 17 us over the
-corners, 12 us at tt (peaking, tau_f_us, CI's run), and takes the strip's 0.2 nA with a shift
-of the baseline of 4 to 7 mV (csa_shift_mv).
+with Cf = 250 fF (32 mV at 8 fC in theory, 27 mV in the peaking run at tt). In every bench the
+charge is one current pulse (bench/charge.spice) with 1 ns edges and a 20 ns top, whose height
+is Q over its 21 ns area, and tests/test_charge_pulse.py checks that each deck's source delivers
+its Q. The CSA is a PMOS-input folded cascode (input 640u/0.5u at 77 uA, fold sink 80 uA,
+cascode branch 4 uA) with its output baseline at vref_csa, 0.40 to 0.52 V over the corners, set
+by a Krummenacher reset. The reset's tail of about 1.7 nA gives a large-signal decay time of 8
+to 17 us over the corners, 12 us at tt (peaking, tau_f_us, CI's run), and takes the strip's
+0.2 nA with a shift of the baseline of 4 to 7 mV (csa_shift_mv).
 
 The shaper is a non-inverting CR-RC stage: C1 (2.4 pF) and R1 (343 kohm) at the amplifier's
 non-inverting input, R2 (0.85 Mohm) parallel C2 (1 pF) in its feedback and R3 (38 kohm) from the
@@ -183,7 +185,9 @@ cost it nothing. The switch is of minimum size, and its charge pulls hg down by 
 The holder used to leave the baseline about 0.2 LSB low after every full-scale event, and C1 had
 been set by simulation with that in place. Once the holder was gated, a lone 16 fC event read
 0.47 and 0.27 LSB high at tt at the hold instants 10 and 20 us later (tail), so C1 was made
-1.8% larger and R1 as much shorter, which brings those two figures to 0.10 and 0.05 LSB.
+1.8% larger and R1 as much shorter. With the replica's tail units at 1.02 um (Pole-zero network
+and event spacing) the two figures are 0.21 and 0.13 LSB at tt (tail without mismatch, signoff
+sim on commit 9d3d1b3).
 
 The gate costs ten flip-flops (the 9-bit count and holder_en itself), and their clock load
 raises the logic's power over a 16 fC cycle from 17.4 to 29.8 uW at tt (power).
@@ -205,13 +209,13 @@ raises the logic's power over a 16 fC cycle from 17.4 to 29.8 uW at tt (power).
    * - train_tail_lsb, holder gated
      - 0.22
      - 0.19
-     - 0.27
+     - 0.26
      - 0.22
    * - CSA baseline before the 41st event against a lone one (mV)
-     - 1.6
-     - 10.6
-     - 4.8
-     - -5.1
+     - 1.4
+     - 9.6
+     - 4.4
+     - -4.9
 
 The CSA's cascode headroom
 --------------------------
@@ -225,8 +229,8 @@ the fold node is that drop, about 0.27 V at tt. vref_csa, the output baseline, i
 over its own rppd, so both levels are resistor ratios that rise with temperature, and neither
 depends on a threshold voltage. The PMOS load cascode gets the same replica from vdd. In
 csa_loop xm3 keeps 74 to 142 mV of margin at the corners and the crossings, and the 8 fC held
-amplitude sits within 0.43 LSB of the line from 0 to 16 fC everywhere (peaking; CI's run and
-make crossings on commit 8387408).
+amplitude sits within 0.41 LSB of the line from 0 to 16 fC everywhere (peaking; CI's run and
+make crossings on commit 9d3d1b3).
 
 Pole-zero network and event spacing
 -----------------------------------
@@ -272,14 +276,14 @@ at 1.03 um the shaper output sat 0.61 LSB high at ss_70c 20 us after 100 fC (Des
 Over-range and the 20 us tail at the slow corners after the holder's gate).
 
 Over 20 mismatch samples at ss_0c and ss_70c the tail of a 16 fC event at the hold instant of an
-event 10 us later lies between -0.41 and 0.94 LSB (event_spacing_mismatch, tail bench, extracted
+event 10 us later lies between -0.38 and 0.89 LSB (event_spacing_mismatch, tail bench, extracted
 core, CI's run). Most of that is the shaper's own tail: the x e^-x term of a CR-RC stage with
 G = 23 still holds about 0.3% of the peak at 11 us when the R C product is 20% long. The 10 us
 row therefore stays unmet after three recorded attempts (Design failures, Pole-zero replica
 over mismatch, and signoff/pending), and the channel's minimum event spacing is 20 us, at which
-every sample lies within 0.5 LSB at ss_0c and ss_70c (-0.42 to 0.40 LSB,
+every sample lies within 0.5 LSB at ss_0c and ss_70c (-0.38 to 0.38 LSB,
 event_spacing_mismatch_20us) and at the five crossings (make crossings). At tt the whole channel
-reads the tail of 16 fC at the next hold instant 10 us later as 0.21 LSB (spacing,
+reads the tail of 16 fC at the next hold instant 10 us later as 0.20 LSB (spacing,
 event_spacing).
 
 An over-range event of 100 fC reads 255 with ovf set, and the logic converts every later event.
@@ -287,7 +291,7 @@ The CSA output clips (near 0.75 V at ss_0c and 0.93 V at ff_70c) and the reset r
 charge at its full tail current, which takes tens of microseconds. The replica pair runs at the
 reset pair's current density and its drain is held within 30 mV of the CSA input, so its split
 follows the reset's through the clipped ramp, and the holder is off for 10 us from the trigger.
-The front end puts the shaper output -0.24, -0.40, 0.17 and -0.23 LSB from its baseline at the
+The front end puts the shaper output -0.19, -0.37, 0.03 and -0.14 LSB from its baseline at the
 hold instant 20 us after 100 fC at tt, ss_0c, ss_70c and ff_70c (overrange_recovery, CI's
 run), and the whole channel reads 8 fC events 20 and 30 us after 100 fC within one code of a
 lone 8 fC event at all four corners (make overrange, doc/corners.rst). The spacing after an
@@ -440,15 +444,16 @@ rising order; 10 us is shorter than the minimum event spacing, and the tail of t
 adds at most about half a step to the 16 fC code.
 
 The power deck runs the logic as kit transistors over one 16 fC cycle, 7.3 us, and is the
-longest single run of CI: 26 to 31 minutes of one core. Its time is set by the logic's clock
+longest single run of CI: 19 minutes of one core in CI's run of commit a1b6bd5 here, and 26 to
+31 minutes on the slower machine of earlier runs. Its time is set by the logic's clock
 edges, at about 2,300 time points per microsecond: neither the truncation-error factor, nor the
 trapezoidal method, nor a looser tolerance, nor a larger largest step, nor the KLU solver
 shortened it by more than 5% in trial runs (the whole cycle for the truncation-error factor and
 the largest step, 1.2 us for the others). In CI's run signoff starts the runs in the order of
 the rows, and the power row comes after the transfer, pedestal and convert8 rows, so the power
-run starts 11 to 14 minutes in and sets the wall time (README). Its limit is 60 minutes rather
-than signoff's default 30, which it passed once in a run beside other work; in CI's run it
-took 31 minutes.
+run starts 8 to 14 minutes in and sets the wall time (README). Its limit is 60 minutes rather
+than signoff's default 30, which it passed once in a run beside other work on the slower
+machine.
 
 Noise
 -----
@@ -458,11 +463,12 @@ in track mode at the hold node, divided by the charge gain at the peak from a 4 
 the same corner (enc). The noise runs from its own operating point, guided by nodesets on the
 front end's slow nodes, and the run is void when the transient's baselines differ from it by
 more than 1 mV. The strip's diode and every rppd resistor contribute thermal or shot noise there.
-The ENC is 491, 468, 533 and 549 e at tt, ss_0c, ss_70c and ff_70c (enc, extracted core, CI's
-run), against 591 to 674 e before the front end was made quieter. The enc_breakdown bench splits
+The ENC is 515, 492, 560 and 576 e at tt, ss_0c, ss_70c and ff_70c (enc, extracted core, CI's
+run), 17 to 19% below the ENC before the front end was made quieter, but over the 550 e aim of
+enc_quiet at ss_70c and ff_70c (signoff/pending). The enc_breakdown bench splits
 it by block and device, as root-sum-square shares.
 
-.. list-table:: ENC shares (enc_breakdown in make plots on commit 75748a8, extracted core)
+.. list-table:: ENC shares (enc_breakdown in make plots on commit 9d3d1b3, extracted core)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -470,47 +476,48 @@ it by block and device, as root-sum-square shares.
      - tt
      - ff_70c
    * - CSA input device xm1
-     - 288
-     - 336
+     - 302
+     - 353
    * - CSA fold sink xm2
-     - 170
-     - 189
-   * - reset (xmk4 156 and 188, xmt 101 and 119)
-     - 203
-     - 241
+     - 179
+     - 198
+   * - reset (xmk4 164 and 198, xmt 106 and 125)
+     - 213
+     - 253
    * - R1
-     - 137
-     - 140
+     - 144
+     - 147
    * - shaper amplifier
-     - 124
-     - 122
+     - 131
+     - 128
    * - fold source (xmr8 and its reference)
-     - 78
-     - 85
+     - 82
+     - 89
    * - fold sink (xmr6 and its reference)
-     - 65
-     - 72
+     - 69
+     - 76
    * - replica (pair, tail, xmr4, xmr7, xmr9)
-     - 68
-     - 81
+     - 72
+     - 86
    * - reference buffer of the shaper
-     - 77
-     - 77
+     - 81
+     - 81
    * - CSA bias mirrors, and the vbn filter resistor
-     - 66 and 57
-     - 71 and 55
+     - 69 and 59
+     - 75 and 58
 
 Every current into pz adds as parallel noise against the signal current through C1, so these
 shares fall as the ratio and C1 grow (Pole-zero network and event spacing). The reset's share
 is that of its own current and does not depend on the replica.
 
-The largest share of the reset is xmk4, the leakage source into the input, and about 96 e of
-its 174 e at ss_70c is its induced gate noise in the kit's quasi-static PSP model. That part
+The largest share of the reset is xmk4, the leakage source into the input, and about 100 e of
+its 182 e at ss_70c is its induced gate noise in the kit's quasi-static PSP model. That part
 is real in the model's terms: with xmk4 in the kit's RF mode (rfmode=1), which turns on the
-PSP model's non-quasi-static charge and its gate and bulk resistances, its share is 173.5 e
-with 95.7 e of gate noise at ss_70c, as without, and 191.6 against 191.5 e at ff_70c; the ENC
-moves from 525.02 to 525.06 e and from 545.25 to 545.38 e (doc/record/attempts/nqs_xmk4.md
-against nqs_reference.md, schematic core, since the extraction cannot switch one instance).
+PSP model's non-quasi-static charge and its gate and bulk resistances, its share is 182.2 e
+with 100.5 e of gate noise at ss_70c, against 182.1 and 100.5 e without, and 201.2 against
+201.1 e at ff_70c; the ENC moves from 551.32 to 551.35 e and from 572.63 to 572.76 e
+(doc/record/attempts/nqs_xmk4.md against nqs_reference.md on commit 9d3d1b3, schematic core,
+since the extraction cannot switch one instance).
 At 1 to 2 nA on 8 um the device's transit frequency is some tens of kHz, inside the shaping
 band, so a lag of its channel's charge was expected to change the share; the kit's model shows
 none. How the model's non-quasi-static charge enters its noise analysis was not examined
@@ -539,7 +546,7 @@ model_count: -0.21, -0.08 and -0.41 LSB at worst in CI's run). Four broken model
 curvature times five, the comparator delay left out, and the comparator offset's or the start
 step's sign flipped, each fail one of these rows at two to four corners
 (doc/record/model_breaks.md). The model's INL, against the line through its 0 and 16 fC ends, is
-the held value's bow of 0.15 to 0.28 LSB, and its code noise is 0.84 to 0.95 LSB rms. Its span and
+the held value's bow of 0.14 to 0.26 LSB, and its code noise is 0.84 to 0.95 LSB rms. Its span and
 overflow flag are held to the transfer rows' limits (model_span, model_no_overflow), which is
 how a run-down unit left out is caught (tests/faults/rundown_unit.patch). The measurements
 (model/measure.py) have known-answer tests in tests/test_measure.py.

@@ -164,9 +164,10 @@ signoff/pending.
        ratio of 9.3 with C1 of 2.4 pF, which brings R1's share down. A ratio of 12 would have cost
        the CSA's loop gain. The induced gate noise of xmk4 is the same with the kit's
        non-quasi-static model (design note).
-     - enc_quiet (project row, at most 550 e; 491 to 549 e at the four corners, 565 e at the
-       crossing ff_slowrc_70c_1v08, listed in signoff/pending); enc_breakdown and make enc-cdet
-       for the datasheet. The channel's power rose to 188.8 uW at tt with the holder's gate
+     - enc_quiet (project row, at most 550 e; 492 to 515 e at ss_0c and tt, but 560 and 576 e
+       at ss_70c and ff_70c, and 594 and 554 e at the crossings ff_slowrc_70c_1v08 and
+       sf_70c_1v08, each listed in signoff/pending); enc_breakdown and make enc-cdet for the
+       datasheet. The channel's power rose to 188.8 uW at tt with the holder's gate
        (F4), against the aim of 177.7 uW, also listed in signoff/pending
    * - V2
      - model_agreement passed with a broken model: the curvature term times five, the comparator
@@ -224,3 +225,9 @@ signoff/pending.
        keeps the baseline while it is off.
      - train_tail (project row, 41 events of 16 fC 20 us apart with the strip's leakage, every
        corner)
+   * - Q1
+     - Each bench's charge pulse delivered 21/20 of its stated charge, so gains and codes read 5%
+       high, ENC 5% low, and the model agreed only under the same pulse.
+     - high
+     - One shared pulse sized to its charge.
+     - tests/test_charge_pulse.py

@@ -472,3 +472,27 @@ vref_sh's movement left unjudged
    0.0017 mV for a figure printed without its unit. The peaking bench prints it in mV, which the
    channel's configuration now states (as_printed); Corners, crossings and recorded runs gives
    the printed figures.
+
+Benches
+-------
+
+Charge pulse above its stated charge
+   Every charge source of the benches and of the model's decks was a current pulse with 1 ns
+   edges and a 20 ns top at the charge over 20 ns. Its area is 21/20 of the charge, so every
+   run put 5% more charge into the strip than it named (8.4 fC for 8 fC). The model fitted its
+   held gain to runs with the same pulse and was compared with a channel run that used it too,
+   so model_agreement passed, while the whole channel given exactly 8 fC read 110, 113, 112 and
+   102 codes at tt, ss_0c, ss_70c and ff_70c against the model's 114, 118, 116 and 106. Every
+   gain and code that the documents gave for a stated charge was about 5% high, and every ENC,
+   which divides the noise by that gain, about 5% low. No test looked at the charge that a
+   source delivers. Every deck now instantiates one pulse, charge_pulse in bench/charge.spice,
+   whose height is the charge over the pulse's area, and tests/test_charge_pulse.py integrates
+   the first pulse of every charge source in the decks against the charge that it names (1.050
+   before the change, 1.000 after). With the true charge the peaking bench's 8 fC peak at tt fell
+   from 221.9 to 211.4 mV, the model and the transistors read 110 codes for 8 fC at tt, and the
+   quieter front end's ENC came to 560 e at ss_70c and 576 e at ff_70c, over its 550 e aim, so
+   enc_quiet went onto signoff/pending (enc, extracted core, CI's run of commit a1b6bd5). Every
+   row of the specification still holds at every corner. Figures that the design review, these
+   notes, the design note and the records of earlier attempts give from runs before this change
+   were made with the old pulse, so those given for a charge read about 5% high and those given
+   as an ENC about 5% low.

@@ -31,69 +31,71 @@ runs, and doc/failures.rst the design failures met so far.
 ## Results
 
 The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
-of commit bc2cb19 (build/signoff/achrun_core and build/signoff/achrun), with a column for the
-netlist added by doc/results_table.py. The commits after it change only documents and comments,
-which name that run. The drawn CSA, feedback and shaper are simulated from their reduced
-extraction in every bench that holds them; the other blocks are schematics with estimated wire loads. Model
-rows are figures of the Python error model, whose block runs use the extracted core. signoff's
-status column reads "on the schematic" for every analog row of the channel's configuration,
-while the same run's notes list only the undrawn blocks as simulated from SPICE. The one row
-missed, the tail 10 us after a full-scale event over mismatch, is out of reach after three
-recorded attempts and is listed in signoff/pending, so the channel's run ends SIGNOFF OPEN. The
-drawn core's own run (drc, lvs, its peaking row and its planted layout fault) ends SIGNOFF PASS.
-All four planted faults were caught. signoff/pending also lists two aims of the quieter front
-end that are not met: the channel's power, 188.8 uW at tt against the 177.7 uW it took before
-(the specification's 240 uW holds), and its ENC of 565 e at one crossing outside CI's corners
-against 550 e. doc/datasheet.rst gives the same figures with the model's parameters, power by
-block, noise by block and strip capacitance, recovery and plots.
+of commit a1b6bd5 (build/signoff/achrun_core and build/signoff/achrun), with a column for the
+netlist added by doc/results_table.py. The commits after it change only documents, the pending
+list and one test's set-up, and name that run. The drawn CSA, feedback and shaper are simulated
+from their reduced extraction in every bench that holds them; the other blocks are schematics
+with estimated wire loads. Model rows are figures of the Python error model, whose block runs
+use the extracted core. signoff's status column reads "on the schematic" for every analog row of
+the channel's configuration, while the same run's notes list only the undrawn blocks as
+simulated from SPICE. Two rows are missed, and both are listed in signoff/pending, so the
+channel's run ends SIGNOFF OPEN. The tail 10 us after a full-scale event over mismatch is out of
+reach after three recorded attempts. The quieter front end's ENC, whose aim is 550 e, is 560 e
+at ss_70c and 576 e at ff_70c, while the specification's 900 e and its 700 e stretch goal hold
+at every corner. The drawn core's own run (drc, lvs, its peaking row and its planted layout
+fault) ends SIGNOFF PASS. All four planted faults were caught. signoff/pending also lists the
+channel's power, 188.8 uW at tt against the aim of the 177.7 uW it took before the front end was
+made quieter (the specification's 240 uW holds), and the ENC at two crossings outside CI's
+corners, 594 and 554 e. doc/datasheet.rst gives the same figures with the model's parameters,
+power by block, noise by block and strip capacitance, recovery and plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Code span for 16 fC above the 0 fC code, typical corner | at least 150, at most 210 | 181 | codes | tt | 181 | 181 | met on the schematic | extracted core |
-| Smallest code step between successive charges of 0, 2, 4, 8 and 16 fC | at least 1 | 21 | codes | ff_70c | 21 | 22 | met on the schematic | extracted core |
+| Code span for 16 fC above the 0 fC code, typical corner | at least 150, at most 210 | 172 | codes | tt | 172 | 172 | met on the schematic | extracted core |
+| Smallest code step between successive charges of 0, 2, 4, 8 and 16 fC | at least 1 | 20 | codes | ff_70c | 20 | 21 | met on the schematic | extracted core |
 | Code for 0 fC | at least 4, at most 40 | 28 | codes | ss_0c | 20 | 28 | met on the schematic | extracted core |
-| Code span for 16 fC above the 0 fC code | at least 150, at most 210 | 173 | codes | ff_70c | 173 | 181 | met on the schematic | extracted core |
+| Code span for 16 fC above the 0 fC code | at least 150, at most 210 | 165 | codes | ff_70c | 165 | 172 | met on the schematic | extracted core |
 | Overflow flag after converting 16 fC | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core |
-| Shaper peaking time with a 10 pF strip | at least 0.7, at most 1.3 | 1.2009 | us | ss_70c | 0.82438 | 1.2009 | met on the schematic | extracted core |
-| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage | at most 900 | 548.76 | e | ff_70c | 468.22 | 548.76 | met on the schematic | extracted core |
-| Equivalent noise charge, stretch goal | at most 700 | 548.76 | e | ff_70c | 468.22 | 548.76 | met on the schematic (stretch) | extracted core |
+| Shaper peaking time with a 10 pF strip | at least 0.7, at most 1.3 | 1.2004 | us | ss_70c | 0.82405 | 1.2004 | met on the schematic | extracted core |
+| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage | at most 900 | 576.33 | e | ff_70c | 491.65 | 576.33 | met on the schematic | extracted core |
+| Equivalent noise charge, stretch goal | at most 700 | 576.33 | e | ff_70c | 491.65 | 576.33 | met on the schematic (stretch) | extracted core |
 | Pedestal sigma from the DC trip point of shaper and comparator, scaled by the run-down slope | at most 2 | 0.88197 | LSB | ss_70c, sigma of 20 samples | 0.85558 | 0.88197 | met on the schematic | extracted core |
-| Code for 8 fC in every mismatch sample | at least 1 | 115 | codes | ss_70c sample 6 | 115 | 119 | met on the schematic | extracted core |
+| Code for 8 fC in every mismatch sample | at least 1 | 110 | codes | ss_70c sample 8 | 110 | 115 | met on the schematic | extracted core |
 | Overflow flag for 8 fC in every mismatch sample | at most 0 | 0 |  | ss_0c sample 1 | 0 | 0 | met on the schematic | extracted core |
 | Hold capacitor droop over the 6.4 us conversion | at most 0.5 | 0.042771 | LSB | ff_70c | 0.042771 | 0.042771 | met on the schematic | schematic |
 | CSA loop phase margin with 2 pF and 20 pF strips | at least 55 | 81.864 | deg | tt cdet=2p | 81.864 | 106.65 | met on the schematic | extracted core |
 | Shaper amplifier loop phase margin in its CR-RC feedback | at least 55 | 62.555 | deg | ff_70c | 62.555 | 66.883 | met on the schematic | extracted core |
 | Bias start-up time after a fast and a slow supply ramp | at most 20 | 7.9709 | us | ss_70c tramp=1e-06 | 0 | 7.9709 | met on the schematic | schematic |
-| Channel power over a 16 fC conversion cycle, logic included | at most 240 | 188.77 | uW | tt | 188.77 | 188.77 | met on the schematic | extracted core |
-| Model against transistors, code for 8 fC | at most 3 | 1 | LSB | ss_70c | 0 | 1 | met on the schematic | model and extracted core |
-| Model integral nonlinearity over 0 to 16 fC, stretch goal | at most 0.5 | 0.28066 | LSB | ss_70c | 0.15283 | 0.28066 | met on the schematic (stretch) | model |
+| Channel power over a 16 fC conversion cycle, logic included | at most 240 | 188.79 | uW | tt | 188.79 | 188.79 | met on the schematic | extracted core |
+| Model against transistors, code for 8 fC | at most 3 | 1 | LSB | ss_0c | 0 | 1 | met on the schematic | model and extracted core |
+| Model integral nonlinearity over 0 to 16 fC, stretch goal | at most 0.5 | 0.2616 | LSB | ss_70c | 0.14094 | 0.2616 | met on the schematic (stretch) | model |
 | Failed checks of the self-checking logic testbench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates, Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | gates, Icarus |
 | Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | OpenROAD |
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.3891 | ns | tt | 0.3891 | 0.3891 | met | OpenROAD |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1293 | ns | tt | 0.1293 | 0.1293 | met | OpenROAD |
-| Movement of vref_sh while the shaper forms a 16 fC pulse, after its first 300 ns | at most 0.1 | 0.003212 | mV | ss_0c | 0.0019223 | 0.003212 | met on the schematic | extracted core |
-| Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | 0.21432 | LSB | tt | 0.21432 | 0.21432 | met on the schematic | extracted core |
+| Movement of vref_sh while the shaper forms a 16 fC pulse, after its first 300 ns | at most 0.1 | 0.0030441 | mV | ss_0c | 0.0018414 | 0.0030441 | met on the schematic | extracted core |
+| Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | 0.20464 | LSB | tt | 0.20464 | 0.20464 | met on the schematic | extracted core |
 | Vds of the CSA's NMOS cascode above its Vdsat | at least 0 | 83.652 | mV | tt | 83.652 | 138.07 | met on the schematic | extracted core |
 | CSA loop gain at 1 MHz with 2 pF and 20 pF strips | at least 6 | 6.2332 | dB | ff_70c cdet=20p | 6.2332 | 18.179 | met on the schematic | extracted core |
-| Held amplitude for 8 fC against the line from 0 to 16 fC | at least -0.5, at most 0.5 | -0.34373 | LSB | ss_0c | -0.34373 | -0.15131 | met on the schematic | extracted core |
-| Tail of a 16 fC event at the hold instant of an event 10 us later, front end, over mismatch | at least -0.5, at most 0.5 | 0.9412 | LSB | ss_0c sample 7 | -0.41422 | 0.9412 | missed on the schematic | extracted core |
-| Tail of a 16 fC event at the hold instant of an event 20 us later, the stated minimum spacing, over mismatch | at least -0.5, at most 0.5 | -0.41852 | LSB | ss_0c sample 17 | -0.41852 | 0.40368 | met on the schematic | extracted core |
-| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage, the quieter front end | at most 550 | 548.76 | e | ff_70c | 468.22 | 548.76 | met on the schematic | extracted core |
-| Held value of the 41st of 16 fC events 20 us apart with the strip's leakage, against the first, front end | at least -0.5, at most 0.5 | 0.26503 | LSB | ss_70c | 0.19175 | 0.26503 | met on the schematic | extracted core |
-| Shaper output at the hold instant of an event 20 us after 100 fC, front end | at least -0.5, at most 0.5 | -0.39803 | LSB | ss_0c | -0.39803 | 0.17357 | met on the schematic | extracted core |
-| The model's code span for 16 fC above its 0 fC code | at least 150, at most 210 | 174 | codes | ff_70c | 174 | 182 | met on the schematic | model |
+| Held amplitude for 8 fC against the line from 0 to 16 fC | at least -0.5, at most 0.5 | -0.29796 | LSB | ss_0c | -0.29796 | -0.13915 | met on the schematic | extracted core |
+| Tail of a 16 fC event at the hold instant of an event 10 us later, front end, over mismatch | at least -0.5, at most 0.5 | 0.89279 | LSB | ss_0c sample 7 | -0.3822 | 0.89279 | missed on the schematic | extracted core |
+| Tail of a 16 fC event at the hold instant of an event 20 us later, the stated minimum spacing, over mismatch | at least -0.5, at most 0.5 | -0.38492 | LSB | ss_0c sample 17 | -0.38492 | 0.37978 | met on the schematic | extracted core |
+| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage, the quieter front end | at most 550 | 576.33 | e | ff_70c | 491.65 | 576.33 | missed on the schematic | extracted core |
+| Held value of the 41st of 16 fC events 20 us apart with the strip's leakage, against the first, front end | at least -0.5, at most 0.5 | 0.26086 | LSB | ss_70c | 0.18789 | 0.26086 | met on the schematic | extracted core |
+| Shaper output at the hold instant of an event 20 us after 100 fC, front end | at least -0.5, at most 0.5 | -0.3688 | LSB | ss_0c | -0.3688 | 0.034193 | met on the schematic | extracted core |
+| The model's code span for 16 fC above its 0 fC code | at least 150, at most 210 | 166 | codes | ff_70c | 166 | 173 | met on the schematic | model |
 | The model's overflow flag for 16 fC | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | model |
-| Model against transistors, hold node as the sink starts for 8 fC | at least -0.5, at most 0.5 | -0.2073 | LSB | tt | -0.2073 | -0.094542 | met on the schematic | model and extracted core |
-| Model against transistors, hold node as the comparator falls after 8 fC | at least -0.3, at most 0.3 | -0.078526 | LSB | tt | -0.078526 | -0.059509 | met on the schematic | model and extracted core |
-| Model against transistors, count from the sink's start to the comparator's fall for 8 fC | at least -1, at most 1 | -0.41347 | LSB | ss_70c | -0.41347 | -0.31611 | met on the schematic | model and extracted core |
+| Model against transistors, hold node as the sink starts for 8 fC | at least -0.5, at most 0.5 | -0.20819 | LSB | ss_70c | -0.20819 | -0.096373 | met on the schematic | model and extracted core |
+| Model against transistors, hold node as the comparator falls after 8 fC | at least -0.3, at most 0.3 | -0.078173 | LSB | ss_0c | -0.078173 | -0.066533 | met on the schematic | model and extracted core |
+| Model against transistors, count from the sink's start to the comparator's fall for 8 fC | at least -1, at most 1 | -0.41075 | LSB | ss_70c | -0.41075 | -0.28225 | met on the schematic | model and extracted core |
 | Least Vds above Vdsat over the run-down sink and the reference's stacks, hold node at 0.30 V | at least 20 | 22.589 | mV | ss_70c | 22.589 | 46.079 | met on the schematic | schematic |
 
 The drawn core on its own (signoff/achrun_core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Shaper peaking time with a 10 pF strip, drawn CSA, feedback and shaper | at least 0.7, at most 1.3 | 1.2009 | us | ss_70c | 0.82437 | 1.2009 | met |
+| Shaper peaking time with a 10 pF strip, drawn CSA, feedback and shaper | at least 0.7, at most 1.3 | 1.2004 | us | ss_70c | 0.82405 | 1.2004 | met |
 
 Areas (CELL.area_um2 of the drawn core's run, and the logic_flow bench of the channel's run):
 
@@ -104,15 +106,18 @@ Areas (CELL.area_um2 of the drawn core's run, and the logic_flow bench of the ch
 | achrun_shaper | 51888 um^2 | 212 x 245 um |
 | achrun_ctrl, placed and routed | 14094 um^2 die, 6592 um^2 core, 2673 um^2 of cells | |
 
-On 8 cores here, with nothing else running, that CI run took 54.4 minutes of wall time and 198.4
-minutes of CPU (11672 s user, 111 s system), against the aim of about 30 minutes and under 200 on
-a slower machine; signoff/pending lists it. The channel's spec check took 2721 s and its planted
-faults 504 s; the drawn core's run, beside it, took under 3 minutes. The single run that sets the
-wall time is the power bench (the logic as kit transistors, 31 minutes of one core), which
-signoff starts 14 minutes in, after the runs of the rows before it. The runs' shares of the
-channel's spec check (their summed wall times, 186 minutes): transfer 55 minutes (four corners),
-convert8 40 (20 samples), power 31, model 14, pedestal 11 (40 samples), tail 10 (40 samples),
-train 8, peaking 4, spacing 4, logic_flow 2.5, the rest under 2 each.
+On 8 cores here, with nothing else running, that CI run took 31.6 minutes of wall time and 104.8
+minutes of CPU (6249 s user, 42 s system), within the aim of about 30 minutes and under 200 on a
+slower machine. The channel's spec check took 1627 s and its planted faults 241 s; the drawn
+core's run, beside it, took under 3 minutes. The single run that sets the wall time is the power
+bench (the logic as kit transistors, 19 minutes of one core), which signoff starts 8.5 minutes
+in, after the runs of the rows before it. The runs' shares of the channel's spec check (their
+summed wall times, 105 minutes): transfer 32 minutes (four corners), convert8 21 (20 samples),
+power 19, model 8, pedestal 7 (40 samples), tail 5 (40 samples), train 4, peaking 3, spacing 2,
+logic_flow 1.5, the rest under 1.5 each. An earlier CI run, of commit bc2cb19, had taken 54.4
+minutes on another machine of 8 cores, where one transfer run took about 14 minutes; here the
+transfer bench at tt took 375 s on commit 784b037 and 372 s on commit 9d3d1b3, so the machine
+sets the difference and a slower one will take longer.
 
 ## Use
 
@@ -143,9 +148,9 @@ tables from those records, and doc/results_table.py the table above from CI's ru
 | cells/ | SPICE leaf blocks and the channel |
 | layout/ | Magic scripts of the core, the EXTBlock and extraction steps, the layout plot |
 | rtl/, flow/ | conversion control, its synthesis and netlist writers, and the OpenROAD flow script |
-| bench/ | ngspice decks, the strip model, and the logic's testbench and reset test (bench/logic) |
+| bench/ | ngspice decks, the strip model and the charge pulse, and the logic's testbench and reset test (bench/logic) |
 | model/ | the error model, its measurements, its bench and decks, and the datasheet plots |
 | signoff/ | configurations of the channel and the drawn core, the locked limits and the open items |
 | corners/ | configurations of the recorded runs outside CI |
-| tests/ | tests of the strip model, the netlist writer, the extraction step and the measurements, the planted faults |
+| tests/ | tests of the strip model, the decks' charge sources, the netlist writer, the extraction step and the measurements, the planted faults |
 | doc/ | datasheet, design note, design review, corners, failures, records |
