@@ -110,12 +110,19 @@ proc rail {kind right y1 y2} {
 
 # A column of units at the block's x, one a row from y0 up. Roles map each kind to a name (a
 # trailing # takes the row number), a role, the x of the track that the drain's stub reaches
-# (none for a dummy) and optionally a width other than the column's. Returns the last row's y.
+# (none for a dummy) and optionally a width other than the column's. Kind P is a row of its own
+# that holds a substrate tie across the column, joined to the rail on its right. Returns the last
+# row's y.
 proc column {block device w l y0 pitch level kinds roles} {
     upvar 1 $block column
     set row 0
     foreach kind $kinds {
         set y [expr {$y0 + $pitch * $row}]
+        if {$kind eq "P"} {
+            tap p [expr {$column(left) - 0.3}] [expr {$y - 0.24}] [expr {$column(right) + 1.2}] [expr {$y + 0.24}]
+            incr row
+            continue
+        }
         lassign [dict get $roles $kind] name role target width
         if {$width eq ""} {set width $w}
         if {[string index $name end] eq "#"} {set name [string range $name 0 end-1]$row}
@@ -127,17 +134,21 @@ proc column {block device w l y0 pitch level kinds roles} {
 }
 
 # Tail array: xmf4, xmt and xmtr, 1u/128u units, mirror symmetric about its centre. It grows
-# downwards from its top row, so the rest of the block keeps its place.
+# downwards from its top row, so the rest of the block keeps its place. Two tie rows, one in each
+# half, keep every part of the units within 20 um of a substrate tie (LU.b): the taps below and
+# above the array reach nine rows each, and each tie row nine rows on either side.
 set tail(x) 70.0
 set tail(rw) 1.02
-set tail(bottom) -22.4
+set tail(bottom) -26.4
 set tail(left) [expr {$tail(x) - 64}]
 set tail(right) [expr {$tail(x) + 64}]
 set tail(ib3) [expr {$tail(left) - 1.0}]
 set tail(tail) [expr {$tail(left) - 2.0}]
 set tail(tailr) [expr {$tail(left) - 3.0}]
-set half {R R R R T R R R R R D R R R R T R R R R R D}
-column tail sg13_lv_nmos 1 128 [expr {$tail(bottom) + 2.4}] 2.0 2 [concat X [lreverse $half] $half X] [list \
+set inner {R R R R T}
+set outer {R R R R R D R R R R T R R R R R D}
+column tail sg13_lv_nmos 1 128 [expr {$tail(bottom) + 2.4}] 2.0 2 \
+    [concat X [lreverse $outer] P [lreverse $inner] $inner P $outer X] [list \
     X {tail_dummy# dummy} D [list xmf4_# diode $tail(ib3)] \
     T [list xmt_# active $tail(tail)] R [list xmtr_# active $tail(tailr) $tail(rw)]]
 gatebar [expr {$tail(left) + 1.0}] 1 [expr {$tail(bottom) + 4.4}] 68.0
@@ -246,10 +257,11 @@ set sink(right) 128.0
 set sink(x) 96.0
 set sink(ib4) [expr {$sink(left) - 1.0}]
 set sink(pz) [expr {$sink(left) - 2.0}]
-column sink sg13_lv_nmos 1 64 79.0 2.0 2 {X R R R R R F R R R R R X} [list \
+# A tie row above the column keeps its upper rows within 20 um of a substrate tie (LU.b).
+column sink sg13_lv_nmos 1 64 79.0 2.0 2 {X R R R R R F R R R R R X P} [list \
     X {sink_dummy# dummy} R [list xmr6_# active $sink(pz)] F [list xmf6 diode $sink(ib4)]]
 gatebar [expr {$sink(left) + 1.0}] 1 81.0 101.0
-rail p $sink(right) 73.5 104.0
+rail p $sink(right) 73.5 105.24
 vias $sink(pz) 80.0 2 3
 bar m2 $sink(pz)
 hbar m3 80.0 $leak(pz) $sink(pz)

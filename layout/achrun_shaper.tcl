@@ -182,7 +182,10 @@ proc stack {name roles} {
                 if {$role eq "diode"} {
                     rectangle m2 [expr {$xin - 0.1}] [expr {$y - 0.1}] [expr {$left + 0.1}] [expr {$y + 0.1}]
                 } else {
-                    rectangle m1 [expr {$xout - 0.145}] [expr {$y - $pad}] [expr {$left}] [expr {$y + $pad}]
+                    # The drain line runs 1.2 um beside the gate line and its via pad and comes
+                    # within 0.22 um of the pad, so it is no wider than 0.3 um (M1.e).
+                    set half [expr {min($pad, 0.15)}]
+                    rectangle m1 [expr {$xout - 0.145}] [expr {$y - $half}] [expr {$left}] [expr {$y + $half}]
                     via $xout $y metal1 metal2
                 }
             }
