@@ -616,7 +616,7 @@ Area
      - 25516 (171 x 149 um)
      - drawn, CI's run of the core
    * - achrun_feedback
-     - 27390 (144 x 190 um)
+     - 27798 (144 x 192 um)
      - drawn, CI's run of the core
    * - achrun_shaper
      - 51888 (212 x 245 um)

@@ -309,7 +309,7 @@ The drawn core
 --------------
 
 The core is one column in signal order: the CSA (171 x 149 um) with its input device along the
-edge that faces the input pad, the feedback (145 x 190 um), and the shaper (212 x 245 um) with
+edge that faces the input pad, the feedback (144 x 192 um), and the shaper (212 x 245 um) with
 its capacitors along the far side. No top level is drawn, so the wires between the blocks keep
 their estimated loads in cells/achrun_channel.spice and the benches' front end (20 fF on the
 input and on pz, 10 fF on the CSA output, 20 fF on the shaper output).
@@ -338,7 +338,8 @@ Each script in layout/ places the kit's generators by coordinates and wires them
      - xmb5 beside xm3's fingers and xmb7 beside xm4's, same orientation, dummies at the ends
    * - reset tail and replica tail
      - one column of 46 rows of 1u/128u, mirror-symmetric: xmt's four and the diode's four
-       units spread among the replica's 36, dummies at both ends
+       units spread among the replica's 36, dummies at both ends, and a substrate tie row in
+       each half so that every part of the units lies within 20 um of a tie (LU.b)
    * - Krummenacher pair and replica pair
      - one column: the replica's 9 + 9 units about the main pair xmk1, xmk2 at the centre, the
        two halves ordered so that each device's centroid falls on the main pair, dummies at both
@@ -347,7 +348,7 @@ Each script in layout/ places the kit's generators by coordinates and wires them
      - xmk3 and xmk4 among xmr4's nine units (five below, four above), dummies at the ends
    * - fold devices
      - xmf2, xmf3, xmf5 and the ten units of xmr8 in one column centred on its middle row; xmf6
-       at the centre of xmr6's ten units
+       at the centre of xmr6's ten units, with a substrate tie row above them
    * - shaper input pair
      - ABBA of w 5 l 1 nf 2 halves in one n-well on ts, dummies on ts at both ends
    * - shaper mirror load, buffer pair and load, holder pair

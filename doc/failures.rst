@@ -496,3 +496,26 @@ Charge pulse above its stated charge
    notes, the design note and the records of earlier attempts give from runs before this change
    were made with the old pulse, so those given for a charge read about 5% high and those given
    as an ENC about 5% low.
+
+Layout rules
+------------
+
+These come from the drawn core's GDS: the kit's KLayout deck, signoff's drc and a one-off
+measure with KLayout's Python module, not kept in the project.
+
+NMOS of the feedback far from a substrate tie
+   LU.b asks that every part of N+ Activ outside NWell lie within 20 um of a substrate tie. The
+   feedback's tail array, 46 rows of 1u/128u units between taps 90 um apart and 64 um from the
+   side taps at its middle, and the upper five rows of the fold sink column broke it in 34
+   places. The kit's deck flags an active area only where none of it comes near a tie, and the
+   ends of these long units reach the rail's tap, so the deck and signoff's drc passed. The tail
+   array now holds a tie row in each half, placed mirror-symmetric, and the sink column a tie
+   row above its top dummy. The measure of each part's distance to the nearest tie finds none
+   beyond 20 um, and the feedback is 4 um taller (144 x 192 um).
+
+Wide drain line beside a gate line in the shaper
+   M1.e asks for 0.22 um of space beside a Metal1 line wider than 0.3 um where the two run side
+   by side for more than 1 um. The drain line of the middle copy of the xmb5 stack was 0.36 um
+   wide and ran 1.2 um beside the gate line and its via pad, 0.185 to 0.21 um away. The deck
+   judges each pair of edges on its own (0.29 and 0.9 um long), so it passed. The line is now
+   0.3 um wide, 0.215 um from the pad and 0.24 um from the gate line.

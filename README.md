@@ -102,7 +102,7 @@ Areas (CELL.area_um2 of the drawn core's run, and the logic_flow bench of the ch
 | block | area | size |
 |---|---|---|
 | achrun_csa | 25516 um^2 | 171 x 149 um |
-| achrun_feedback | 27390 um^2 | 144 x 190 um |
+| achrun_feedback | 27798 um^2 | 144 x 192 um |
 | achrun_shaper | 51888 um^2 | 212 x 245 um |
 | achrun_ctrl, placed and routed | 14094 um^2 die, 6592 um^2 core, 2673 um^2 of cells | |
 
