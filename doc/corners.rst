@@ -50,7 +50,7 @@ two crossings that the block benches show worst.
      - 1.08 V
      - 70 C
 
-The run of commit 9d3d1b3 gave these figures (doc/record/crossings.md, extracted core; worst over
+The run of commit 6d220c9 gave these figures (doc/record/crossings.md, extracted core; worst over
 a row's strips, supply ramps or samples). A figure that misses its row is marked with an
 asterisk. corners/tables.py writes this table and the two below from the records.
 
@@ -108,32 +108,32 @@ asterisk. corners/tables.py writes this table and the two below from the records
      - 0.0019
      - mV
    * - held_linearity_8fc (at least -0.5, at most 0.5)
-     - -0.015
-     - -0.166
-     - -0.023
-     - -0.114
-     - -0.407
+     - -0.011
+     - -0.164
+     - -0.021
+     - -0.111
+     - -0.405
      - LSB
    * - enc (at most 900)
      - 481
-     - 594
+     - 593
      - 494
      - 490
      - 554
      - e
    * - enc_quiet (at most 550)
      - 481
-     - 594 *
+     - 593 *
      - 494
      - 490
      - 554 *
      - e
    * - lv_pedestal_sigma, 20 samples (at most 2)
      - 0.70
-     - 0.81
+     - 0.80
      - 0.85
      - 0.72
-     - 0.79
+     - 0.78
      - LSB
    * - hold_droop (at most 0.5)
      - 0.0009
@@ -150,18 +150,18 @@ asterisk. corners/tables.py writes this table and the two below from the records
      - 6.11
      - us
    * - event_spacing_mismatch, 10 us, 20 samples (at least -0.5, at most 0.5)
-     - 0.70 *
-     - 0.64 *
-     - 0.87 *
-     - 0.62 *
-     - 0.61 *
+     - 0.76 *
+     - -0.65 *
+     - 0.98 *
+     - -0.68 *
+     - 0.63 *
      - LSB
    * - event_spacing_mismatch_20us, 20 samples (at least -0.5, at most 0.5)
-     - 0.40
-     - -0.29
-     - -0.38
+     - 0.43
+     - -0.36
+     - -0.54 *
      - 0.34
-     - 0.36
+     - 0.38
      - LSB
 
 The block benches show ss_fastrc_0c (earliest peak, largest step) and ff_slowrc_70c_1v08 (latest
@@ -198,21 +198,25 @@ converts at those two:
 
 Every transfer row holds at both.
 
-Two rows fail at the crossings:
+Three rows fail at the crossings:
 
 - The tail 10 us after a 16 fC event misses at every crossing, as it does at the slow locked
   corners, for the reasons in the design note; the row is listed in signoff/pending.
-- The quieter front end's ENC, whose aim is 550 e, is 594 e at ff transistors with slow
+- The tail 20 us after a 16 fC event, the stated minimum spacing, reads -0.54 LSB in one sample
+  of 20 at ss, 1.32 V, 0 C, the others within -0.45 to 0.42 LSB. It misses in one sample of 40
+  at the locked corner ss_0c too (-0.55 LSB, CI's run). Both are listed in signoff/pending
+  (Design failures, Mismatch samples moved by the redrawn tail array).
+- The quieter front end's ENC, whose aim is 550 e, is 593 e at ff transistors with slow
   passives, 1.08 V and 70 C, where the longer R C of the shaper and the slower reset both add
   noise, and 554 e at sf, 1.08 V and 70 C. It also misses at the locked corners ss_70c and
   ff_70c. The specification's 900 e and its stretch goal of 700 e hold everywhere. Each miss is
   listed in signoff/pending with its figure.
 
-The case at ss, 1.32 V, 0 C that an earlier run of commit 5332fca found (one sample of 20 at
--0.60 LSB 20 us after 16 fC) now holds: -0.38 to 0.37 LSB over the 20 samples, since the
-replica's tail units are 1.02 um wide (Design failures, Over-range and the 20 us tail at the
-slow corners after the holder's gate). The three attempts that were recorded at that crossing
-stay in doc/record/attempts (Design failures, Tail at ss, 1.32 V, 0 C).
+An earlier run of commit 5332fca found one sample of 20 at -0.60 LSB 20 us after 16 fC at ss,
+1.32 V, 0 C. The three attempts recorded at that crossing are kept in doc/record/attempts
+(Design failures, Tail at ss, 1.32 V, 0 C); none of them is part of the present design, whose
+replica tail units are 1.02 um wide (Design failures, Over-range and the 20 us
+tail at the slow corners after the holder's gate).
 
 One case was found and mended in an earlier crossing run of the same benches: vref_sh moved by
 0.1002 mV at ff_slowrc_70c_1v08, against 0.1 mV, through the shaper's vref track beside fb and
@@ -224,7 +228,7 @@ Pedestal over 200 samples
 
 ``make pedestal-200`` runs the pedestal bench with 200 mismatch samples at ss_0c and ss_70c
 (corners/pedestal200.toml). The pedestal is the baseline's distance from the comparator's DC trip
-point in run-down steps; the synchroniser adds its count to the code. The run of commit c280e02
+point in run-down steps; the synchroniser adds its count to the code. The run of commit 6d220c9
 (doc/record/pedestal200.md, extracted core) gave:
 
 .. list-table::
@@ -237,18 +241,18 @@ point in run-down steps; the synchroniser adds its count to the code. The run of
      - sigma of the first 20 (CI's row)
    * - ss_0c
      - 0.96 LSB
-     - 24.18 LSB
-     - 21.50 to 26.76 LSB
-     - 0.86 LSB
+     - 24.19 LSB
+     - 21.47 to 26.79 LSB
+     - 0.85 LSB
    * - ss_70c
      - 0.96 LSB
      - 24.25 LSB
-     - 21.64 to 26.75 LSB
+     - 21.61 to 26.78 LSB
      - 0.88 LSB
 
 The 200-sample sigma is under half the specification's 2 LSB, and the 20 samples of CI's row
 give a sigma 8 to 11% lower. Every sample's operating point has the holder's vh between 0.28 and
-0.50 V, so none stopped unsettled (Design failures, Pedestal run on an unsettled operating
+0.49 V, so none stopped unsettled (Design failures, Pedestal run on an unsettled operating
 point).
 
 Over-range recovery
@@ -257,7 +261,7 @@ Over-range recovery
 ``make overrange`` runs the whole channel (corners/overrange.toml) with a trigger every 10 us:
 8 fC alone, no charge, 100 fC, no charge, then 8 fC 20 us after the 100 fC event (the minimum
 event spacing) and 8 fC again 10 us later. Codes are read 9 us after each trigger. The run of
-commit 9d3d1b3 (doc/record/overrange.md, extracted core) gave:
+commit 6d220c9 (doc/record/overrange.md, extracted core) gave:
 
 .. list-table::
    :header-rows: 1
@@ -301,13 +305,13 @@ commit 9d3d1b3 (doc/record/overrange.md, extracted core) gave:
      - 19
      - 102
      - 102
-     - 14.8
+     - 14.7
 
 100 fC reads 255 with ovf set at every corner, and the logic converts every later event, so no
 state sticks. The 8 fC events 20 and 30 us after it read within one code of the lone one at
 every corner (one code high at tt, the same at ff_70c, the same and one high at ss_0c and
 ss_70c), which is the code's own quantisation; the front end's row overrange_recovery puts the
-shaper output -0.40 to 0.17 LSB from its baseline at that hold instant. The last column is the
+shaper output -0.37 to 0.03 LSB from its baseline at that hold instant (CI's run). The last column is the
 last time after the 100 fC charge that the shaper output is more than half a nominal step
 (1.25 mV) from its baseline. An earlier run of commit 5332fca read the later 8 fC events two
 codes low at ff_70c (Design failures, Over-range recovery at ff_70c); the replica that follows
@@ -317,7 +321,7 @@ Recovery and power-up
 ---------------------
 
 ``make -j4 recovery`` runs bench/recovery.spice (corners/recovery.toml) at CI's four corners on
-commit 9d3d1b3 (doc/record/recovery.md, extracted core). The front end tracks 100 fC from its
+commit 6d220c9 (doc/record/recovery.md, extracted core). The front end tracks 100 fC from its
 operating point for 420 us with the holder off for 10 us from the trigger, as the logic does,
 then powers up from a 10 us supply ramp and runs for 60 ms. The strip's leakage is a 0.2 nA
 source in this deck, because its diode stopped the power-up run (Design failures).
@@ -336,13 +340,13 @@ source in this deck, because its diode stopped the power-up run (Design failures
    * - ss_0c
      - 8.6, -0.8, -0.5, 0.2
      - 11.4
-     - 9.4
+     - 8.9
    * - ss_70c
      - 10.9, -0.0, 0.3, 1.2
      - 12.2
      - 7.8
    * - ff_70c
-     - -1.3, -0.1, 1.7, 1.0
+     - -1.3, -0.1, 1.7, 0.9
      - 7.7
      - 4.0
 

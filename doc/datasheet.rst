@@ -108,7 +108,7 @@ about 1.05 us plus 257 clocks, 7.5 us, and a trigger during a conversion is igno
 The logic also takes the shaper's baseline holder off from the accepted trigger for 400 clocks
 (10 us), or until the conversion has ended if that is later, through an internal line
 holder_en, so that a train of full-scale events keeps its baseline. Of 41 events of 16 fC 20 us
-apart with the strip's leakage, the last is held 0.19 to 0.26 LSB above the first over the four
+apart with the strip's leakage, the last is held 0.18 to 0.26 LSB above the first over the four
 corners (train_tail, front end with the extracted core, CI's run), so full-scale events every
 20 us are a sustained rate that the channel holds.
 
@@ -117,13 +117,13 @@ corners (train_tail, front end with the extracted core, CI's run), so full-scale
 
 The model line is the error model at tt; the points are the codes of the whole channel on the
 transistors with the extracted core, 24, 45, 67, 110 and 196 for 0, 2, 4, 8 and 16 fC (transfer
-bench at tt). Both come from ``make plots`` on commit 9d3d1b3 (doc/record/plots.md).
+bench at tt). Both come from ``make plots`` on commit 6d220c9 (doc/record/plots.md).
 
 Results
 -------
 
 The table is spec/table.md of CI's whole ``signoff run signoff/achrun.toml`` on a clean clone of
-commit a1b6bd5, condensed, with a column for the netlist: "extracted core" means the drawn CSA,
+commit CIRUN, condensed, with a column for the netlist: "extracted core" means the drawn CSA,
 feedback and shaper from their reduced extraction and the other blocks as schematics with
 estimated wire loads; "schematic" means no drawn block takes part; "model" means a figure of the
 Python error model, whose block parameters come from runs with the extracted core. signoff's
@@ -174,7 +174,7 @@ the same CI run.
      - extracted core
    * - Shaper peaking time, 10 pF strip
      - 0.7 to 1.3
-     - 1.200 (0.824 at least)
+     - 1.201 (0.824 at least)
      - us
      - ss_70c
      - extracted core
@@ -330,13 +330,13 @@ the same CI run.
      - extracted core
    * - Tail of 16 fC 10 us later, 20 mismatch samples
      - -0.5 to 0.5
-     - 0.89 (missed)
+     - 0.99 (missed)
      - LSB
      - ss_0c
      - extracted core
    * - Tail of 16 fC 20 us later, 20 mismatch samples
      - -0.5 to 0.5
-     - -0.38
+     - -0.55 (missed)
      - LSB
      - ss_0c
      - extracted core
@@ -359,10 +359,11 @@ the same CI run.
      - ss_70c
      - schematic
 
-Every row of the specification is met. Two of the project's own rows are missed and listed in
+Every row of the specification is met. Three of the project's own rows are missed and listed in
 signoff/pending: the tail 10 us after a full-scale event over mismatch, which is the reason for
-the 20 us event spacing (with its three recorded attempts), and the quieter front end's ENC,
-560 e at ss_70c and 576 e at ff_70c against its aim of 550 e.
+the 20 us event spacing (with its three recorded attempts); the tail 20 us after it, -0.55 LSB
+in one sample of 40 at ss_0c, with no attempt yet; and the quieter front end's ENC, 560 e at
+ss_70c and 576 e at ff_70c against its aim of 550 e.
 
 Error model
 -----------
@@ -376,7 +377,7 @@ synchroniser adds two counts. The code noise is the ENC carried through the held
 run-down step. The INL is taken against the straight line through the 0 and 16 fC ends of the
 model's code before rounding, in steps of 0.25 fC.
 
-.. list-table:: Model parameters and figures (make plots on commit 9d3d1b3, extracted core)
+.. list-table:: Model parameters and figures (make plots on commit 6d220c9, extracted core)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -391,7 +392,7 @@ model's code before rounding, in steps of 0.25 fC.
      - 1.20
      - 0.82
    * - held gain (mV/fC)
-     - 26.3
+     - 26.4
      - 23.8
      - 23.5
      - 28.0
@@ -417,7 +418,7 @@ model's code before rounding, in steps of 0.25 fC.
      - -0.06
    * - ENC (e)
      - 516
-     - 493
+     - 492
      - 561
      - 577
    * - code noise (LSB rms)
@@ -457,7 +458,7 @@ model's code before rounding, in steps of 0.25 fC.
 The INL is the held value's curvature, largest at mid-scale. The run-down is taken as straight;
 its fit leaves at most 0.22 mV (0.1 LSB) of residual, which the model does not carry. The droop
 with the sink steered away is below 0.0007 LSB per microsecond at every corner (make plots on
-commit 9d3d1b3).
+commit 6d220c9).
 
 Shaped pulse
 ------------
@@ -466,7 +467,7 @@ Shaped pulse
    :alt: Hold node against time after an 8 fC charge at the four corners, peaking at 0.8 to 1.2 us
 
 The hold node tracks the shaper output for 8 fC at the four corners (model bench in make plots
-on commit 9d3d1b3, extracted core). The held value lies within 1.9% of the peak at every corner
+on commit 6d220c9, extracted core). The held value lies within 1.9% of the peak at every corner
 (peaking, CI's run).
 
 Noise
@@ -475,14 +476,14 @@ Noise
 The ENC is 515, 492, 560 and 576 e at tt, ss_0c, ss_70c and ff_70c with a 10 pF strip and
 0.2 nA of leakage (enc, extracted core, CI's run), under the specification's 900 e and its
 stretch goal of 700 e. The project's aim of 550 e (enc_quiet) is missed at ss_70c and ff_70c,
-and at the crossings of ff transistors with slow passives at 1.08 V and 70 C (594 e) and of sf
+and at the crossings of ff transistors with slow passives at 1.08 V and 70 C (593 e) and of sf
 transistors at 1.08 V and 70 C (554 e, make crossings); each miss is listed in
 signoff/pending. ngspice has no periodic noise analysis, so this is an estimate from .noise
 of the front end while tracking, divided by the charge gain at the peak. The hold switch's kT/C
 noise on 4 pF (32 uV) and the comparator's noise are not in it. At the held gain this is 0.84 to
 0.95 LSB rms of code noise (model).
 
-.. list-table:: ENC by block and by main device, root-sum-square shares (enc_breakdown in make plots on commit 9d3d1b3, extracted core)
+.. list-table:: ENC by block and by main device, root-sum-square shares (enc_breakdown in make plots on commit 6d220c9, extracted core)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -501,12 +502,12 @@ noise on 4 pF (32 uV) and the comparator's noise are not in it. At the held gain
    * - achrun_feedback
      - 249
      - 292
-   * - of which the reset (xmk4 164 and 198, xmt 106 and 125)
+   * - of which the reset (xmk4 164 and 198, xmt 105 and 125)
      - 213
      - 253
    * - of which the pz fold's source, sink and the replica
      - 82, 69, 72
-     - 89, 76, 86
+     - 89, 76, 85
    * - achrun_shaper
      - 223
      - 223
@@ -523,13 +524,13 @@ noise on 4 pF (32 uV) and the comparator's noise are not in it. At the held gain
      - 74
      - 78
    * - achrun_bias
-     - 60
+     - 59
      - 58
    * - total
      - 515
      - 576
 
-.. list-table:: ENC against the strip's capacitance (make enc-cdet on commit 9d3d1b3, extracted core)
+.. list-table:: ENC against the strip's capacitance (make enc-cdet on commit 6d220c9, extracted core)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -560,7 +561,7 @@ logic (power bench in CI's run, logic as kit transistors), within the specificat
 The logic's ten flip-flops that hold the baseline holder off after each trigger raised it from
 17.4 uW; before the front end was made quieter the channel took 177.7 uW, and the 188.8 uW is
 listed in signoff/pending against that aim. The analog power by block is the quiescent power at
-tt while tracking (block_power in make plots on commit 9d3d1b3).
+tt while tracking (block_power in make plots on commit 6d220c9).
 
 .. list-table::
    :header-rows: 1
@@ -639,7 +640,7 @@ baseline holder then settles the shaper. Power-up settling is the last time that
 output is one step (2.5 mV) from its operating point. An over-range event of 100 fC clips the
 CSA, which the reset then discharges at its full tail current while the replica follows it;
 recovery is the last time that the shaper output is one step from its baseline. Both come from
-``make recovery`` on commit 9d3d1b3 (doc/record/recovery.md), front end with the extracted core,
+``make recovery`` on commit 6d220c9 (doc/record/recovery.md), front end with the extracted core,
 tracking, with the holder off for 10 us from the trigger as the logic holds it.
 
 .. list-table::
@@ -653,7 +654,7 @@ tracking, with the holder off for 10 us from the trigger as the logic holds it.
      - ff_70c
    * - power-up settling, shaper within one step (ms)
      - 6.3
-     - 9.4
+     - 8.9
      - 7.8
      - 4.0
    * - recovery from 100 fC, within one step (us)
@@ -674,7 +675,7 @@ tracking, with the holder off for 10 us from the trigger as the logic holds it.
 
 A 100 fC event reads 255 with ovf set, and the logic converts every later event. On the whole
 channel 8 fC events 20 and 30 us after 100 fC read within one code of a lone 8 fC event at all
-four corners (make overrange on commit 9d3d1b3, doc/record/overrange.md), so the event spacing
+four corners (make overrange on commit 6d220c9, doc/record/overrange.md), so the event spacing
 after an over-range event is the same 20 us as after any other. Power-up settling is under
 10 ms at every corner, and bias start-up alone takes at most 8.0 us.
 
@@ -682,11 +683,14 @@ Event spacing
 -------------
 
 Events must be at least 20 us apart. At that spacing the tail of a full-scale event moves the
-next code by -0.38 to 0.38 LSB over 20 mismatch samples at ss_0c and ss_70c
-(event_spacing_mismatch_20us, CI's run), and by -0.38 to 0.40 LSB at the five crossings of the
-specification's ranges (make crossings on commit 9d3d1b3). 10 us later it moves it by up to
-0.89 LSB, which misses the 0.5 LSB of the project's row, and that row is listed in
-signoff/pending as out of reach after three recorded attempts. A train of 41 full-scale events
+next code by -0.46 to 0.43 LSB in 39 of 40 mismatch samples at ss_0c and ss_70c and by -0.55 LSB
+in the other (ss_0c sample 13), which misses the 0.5 LSB of the project's row
+(event_spacing_mismatch_20us, CI's run). At the five crossings of the specification's ranges it
+lies within -0.45 to 0.43 LSB except for one sample of 20 at ss, 1.32 V, 0 C at -0.54 LSB (make
+crossings on commit 6d220c9). Both misses are listed in signoff/pending with their figures, and
+no change to the design has been tried for them yet. 10 us later the tail moves the code by up
+to 0.99 LSB, which misses the same 0.5 LSB, and that row is listed in signoff/pending as out of
+reach after three recorded attempts. A train of 41 full-scale events
 20 us apart with the strip's leakage holds its last event within 0.26 LSB of the first
 (train_tail), so 20 us is also the sustained full-scale rate.
 
@@ -697,6 +701,6 @@ The hold node is referred to vssa through the hold capacitor, while vth comes fr
 a voltage between vth's return and vssa moves the code. A steady offset moves the baseline with
 vth (vref_sh = vth + 50 mV) and the code by -0.0006 to -0.0014 codes per mV; an offset that
 arrives after the hold instant moves it by -0.37 to -0.45 codes per mV over the four corners
-(vth_return in make plots on commit 9d3d1b3). vth's source must therefore return to vssa by its
+(vth_return in make plots on commit 6d220c9). vth's source must therefore return to vssa by its
 own line, carrying no other current, so that no ground drop of the channel or the logic appears
 between them during a conversion.

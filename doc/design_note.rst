@@ -187,7 +187,7 @@ been set by simulation with that in place. Once the holder was gated, a lone 16 
 0.47 and 0.27 LSB high at tt at the hold instants 10 and 20 us later (tail), so C1 was made
 1.8% larger and R1 as much shorter. With the replica's tail units at 1.02 um (Pole-zero network
 and event spacing) the two figures are 0.21 and 0.13 LSB at tt (tail without mismatch, signoff
-sim on commit 9d3d1b3).
+sim on commit 6d220c9).
 
 The gate costs ten flip-flops (the 9-bit count and holder_en itself), and their clock load
 raises the logic's power over a 16 fC cycle from 17.4 to 29.8 uW at tt (power).
@@ -230,7 +230,7 @@ over its own rppd, so both levels are resistor ratios that rise with temperature
 depends on a threshold voltage. The PMOS load cascode gets the same replica from vdd. In
 csa_loop xm3 keeps 74 to 142 mV of margin at the corners and the crossings, and the 8 fC held
 amplitude sits within 0.41 LSB of the line from 0 to 16 fC everywhere (peaking; CI's run and
-make crossings on commit 9d3d1b3).
+make crossings on commit 6d220c9).
 
 Pole-zero network and event spacing
 -----------------------------------
@@ -276,15 +276,17 @@ at 1.03 um the shaper output sat 0.61 LSB high at ss_70c 20 us after 100 fC (Des
 Over-range and the 20 us tail at the slow corners after the holder's gate).
 
 Over 20 mismatch samples at ss_0c and ss_70c the tail of a 16 fC event at the hold instant of an
-event 10 us later lies between -0.38 and 0.89 LSB (event_spacing_mismatch, tail bench, extracted
+event 10 us later lies between -0.61 and 0.99 LSB (event_spacing_mismatch, tail bench, extracted
 core, CI's run). Most of that is the shaper's own tail: the x e^-x term of a CR-RC stage with
 G = 23 still holds about 0.3% of the peak at 11 us when the R C product is 20% long. The 10 us
 row therefore stays unmet after three recorded attempts (Design failures, Pole-zero replica
-over mismatch, and signoff/pending), and the channel's minimum event spacing is 20 us, at which
-every sample lies within 0.5 LSB at ss_0c and ss_70c (-0.38 to 0.38 LSB,
-event_spacing_mismatch_20us) and at the five crossings (make crossings). At tt the whole channel
-reads the tail of 16 fC at the next hold instant 10 us later as 0.20 LSB (spacing,
-event_spacing).
+over mismatch, and signoff/pending), and the channel's minimum event spacing is 20 us. There 39
+of the 40 samples at ss_0c and ss_70c lie between -0.46 and 0.43 LSB and one at ss_0c reads
+-0.55 LSB (event_spacing_mismatch_20us), and at the five crossings one sample of 20 at ss,
+1.32 V, 0 C reads -0.54 LSB (make crossings); both misses are listed in signoff/pending, with
+no change to the design tried for them yet (Design failures, Mismatch samples moved by the
+redrawn tail array). At tt the whole channel reads the tail of 16 fC at the next hold instant
+10 us later as 0.20 LSB (spacing, event_spacing).
 
 An over-range event of 100 fC reads 255 with ovf set, and the logic converts every later event.
 The CSA output clips (near 0.75 V at ss_0c and 0.93 V at ff_70c) and the reset removes the
@@ -469,7 +471,7 @@ run), 17 to 19% below the ENC before the front end was made quieter, but over th
 enc_quiet at ss_70c and ff_70c (signoff/pending). The enc_breakdown bench splits
 it by block and device, as root-sum-square shares.
 
-.. list-table:: ENC shares (enc_breakdown in make plots on commit 9d3d1b3, extracted core)
+.. list-table:: ENC shares (enc_breakdown in make plots on commit 6d220c9, extracted core)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -482,7 +484,7 @@ it by block and device, as root-sum-square shares.
    * - CSA fold sink xm2
      - 179
      - 198
-   * - reset (xmk4 164 and 198, xmt 106 and 125)
+   * - reset (xmk4 164 and 198, xmt 105 and 125)
      - 213
      - 253
    * - R1
@@ -499,7 +501,7 @@ it by block and device, as root-sum-square shares.
      - 76
    * - replica (pair, tail, xmr4, xmr7, xmr9)
      - 72
-     - 86
+     - 85
    * - reference buffer of the shaper
      - 81
      - 81

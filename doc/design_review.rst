@@ -110,7 +110,9 @@ signoff/pending.
      - The replica drains through a common-gate fold instead of a mirror, its tail shares a
        large unit with the reset's tail (ratio six), and the pair is larger. At 10 us the slow
        corners still miss, mainly from the shaper's own tail, so the stated minimum event
-       spacing is 20 us, which holds in every sample.
+       spacing is 20 us. There one of 40 samples at ss_0c (-0.55 LSB) and one of 20 at ss,
+       1.32 V, 0 C (-0.54 LSB) miss 0.5 LSB; both are listed in signoff/pending, with no change
+       to the design tried for them yet.
      - event_spacing_mismatch (10 us, unmet and listed in signoff/pending with three attempts)
        and event_spacing_mismatch_20us, 20 samples at ss_0c and ss_70c (project rows)
    * - M2
@@ -165,7 +167,7 @@ signoff/pending.
        the CSA's loop gain. The induced gate noise of xmk4 is the same with the kit's
        non-quasi-static model (design note).
      - enc_quiet (project row, at most 550 e; 492 to 515 e at ss_0c and tt, but 560 and 576 e
-       at ss_70c and ff_70c, and 594 and 554 e at the crossings ff_slowrc_70c_1v08 and
+       at ss_70c and ff_70c, and 593 and 554 e at the crossings ff_slowrc_70c_1v08 and
        sf_70c_1v08, each listed in signoff/pending); enc_breakdown and make enc-cdet for the
        datasheet. The channel's power rose to 188.8 uW at tt with the holder's gate
        (F4), against the aim of 177.7 uW, also listed in signoff/pending

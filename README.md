@@ -31,23 +31,26 @@ runs, and doc/failures.rst the design failures met so far.
 ## Results
 
 The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
-of commit a1b6bd5 (build/signoff/achrun_core and build/signoff/achrun), with a column for the
-netlist added by doc/results_table.py. The commits after it change only documents, the pending
-list and one test's set-up, and name that run. The drawn CSA, feedback and shaper are simulated
+of commit CIRUN (build/signoff/achrun_core and build/signoff/achrun), with a column for the
+netlist added by doc/results_table.py. The commits after it change only documents and the
+wording of signoff/pending, and name that run. The drawn CSA, feedback and shaper are simulated
 from their reduced extraction in every bench that holds them; the other blocks are schematics
 with estimated wire loads. Model rows are figures of the Python error model, whose block runs
 use the extracted core. signoff's status column reads "on the schematic" for every analog row of
 the channel's configuration, while the same run's notes list only the undrawn blocks as
-simulated from SPICE. Two rows are missed, and both are listed in signoff/pending, so the
+simulated from SPICE. Three rows are missed, and all three are listed in signoff/pending, so the
 channel's run ends SIGNOFF OPEN. The tail 10 us after a full-scale event over mismatch is out of
-reach after three recorded attempts. The quieter front end's ENC, whose aim is 550 e, is 560 e
-at ss_70c and 576 e at ff_70c, while the specification's 900 e and its 700 e stretch goal hold
-at every corner. The drawn core's own run (drc, lvs, its peaking row and its planted layout
-fault) ends SIGNOFF PASS. All four planted faults were caught. signoff/pending also lists the
-channel's power, 188.8 uW at tt against the aim of the 177.7 uW it took before the front end was
-made quieter (the specification's 240 uW holds), and the ENC at two crossings outside CI's
-corners, 594 and 554 e. doc/datasheet.rst gives the same figures with the model's parameters,
-power by block, noise by block and strip capacitance, recovery and plots.
+reach after three recorded attempts. The tail 20 us after it, the stated minimum spacing, reads
+-0.55 LSB in one of 40 mismatch samples at ss_0c, and no change to the design has been tried for
+it yet. The quieter front end's ENC, whose aim is 550 e, is 560 e at ss_70c and 576 e at ff_70c,
+while the specification's 900 e and its 700 e stretch goal hold at every corner. The drawn
+core's own run (drc, lvs, its peaking row and its planted layout fault) ends SIGNOFF PASS. All
+four planted faults were caught. signoff/pending also lists the channel's power, 188.8 uW at tt
+against the aim of the 177.7 uW it took before the front end was made quieter (the
+specification's 240 uW holds), and three misses at crossings outside CI's corners: the ENC at
+two of them, 593 and 554 e, and the 20 us tail in one sample of 20 at ss, 1.32 V, 0 C, -0.54 LSB.
+doc/datasheet.rst gives the same figures with the model's parameters, power by block, noise by
+block and strip capacitance, recovery and plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -56,46 +59,46 @@ power by block, noise by block and strip capacitance, recovery and plots.
 | Code for 0 fC | at least 4, at most 40 | 28 | codes | ss_0c | 20 | 28 | met on the schematic | extracted core |
 | Code span for 16 fC above the 0 fC code | at least 150, at most 210 | 165 | codes | ff_70c | 165 | 172 | met on the schematic | extracted core |
 | Overflow flag after converting 16 fC | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core |
-| Shaper peaking time with a 10 pF strip | at least 0.7, at most 1.3 | 1.2004 | us | ss_70c | 0.82405 | 1.2004 | met on the schematic | extracted core |
-| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage | at most 900 | 576.33 | e | ff_70c | 491.65 | 576.33 | met on the schematic | extracted core |
-| Equivalent noise charge, stretch goal | at most 700 | 576.33 | e | ff_70c | 491.65 | 576.33 | met on the schematic (stretch) | extracted core |
-| Pedestal sigma from the DC trip point of shaper and comparator, scaled by the run-down slope | at most 2 | 0.88197 | LSB | ss_70c, sigma of 20 samples | 0.85558 | 0.88197 | met on the schematic | extracted core |
+| Shaper peaking time with a 10 pF strip | at least 0.7, at most 1.3 | 1.2006 | us | ss_70c | 0.82417 | 1.2006 | met on the schematic | extracted core |
+| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage | at most 900 | 576.22 | e | ff_70c | 491.57 | 576.22 | met on the schematic | extracted core |
+| Equivalent noise charge, stretch goal | at most 700 | 576.22 | e | ff_70c | 491.57 | 576.22 | met on the schematic (stretch) | extracted core |
+| Pedestal sigma from the DC trip point of shaper and comparator, scaled by the run-down slope | at most 2 | 0.87659 | LSB | ss_70c, sigma of 20 samples | 0.85054 | 0.87659 | met on the schematic | extracted core |
 | Code for 8 fC in every mismatch sample | at least 1 | 110 | codes | ss_70c sample 8 | 110 | 115 | met on the schematic | extracted core |
 | Overflow flag for 8 fC in every mismatch sample | at most 0 | 0 |  | ss_0c sample 1 | 0 | 0 | met on the schematic | extracted core |
 | Hold capacitor droop over the 6.4 us conversion | at most 0.5 | 0.042771 | LSB | ff_70c | 0.042771 | 0.042771 | met on the schematic | schematic |
-| CSA loop phase margin with 2 pF and 20 pF strips | at least 55 | 81.864 | deg | tt cdet=2p | 81.864 | 106.65 | met on the schematic | extracted core |
+| CSA loop phase margin with 2 pF and 20 pF strips | at least 55 | 81.865 | deg | tt cdet=2p | 81.865 | 106.65 | met on the schematic | extracted core |
 | Shaper amplifier loop phase margin in its CR-RC feedback | at least 55 | 62.555 | deg | ff_70c | 62.555 | 66.883 | met on the schematic | extracted core |
 | Bias start-up time after a fast and a slow supply ramp | at most 20 | 7.9709 | us | ss_70c tramp=1e-06 | 0 | 7.9709 | met on the schematic | schematic |
-| Channel power over a 16 fC conversion cycle, logic included | at most 240 | 188.79 | uW | tt | 188.79 | 188.79 | met on the schematic | extracted core |
+| Channel power over a 16 fC conversion cycle, logic included | at most 240 | 188.76 | uW | tt | 188.76 | 188.76 | met on the schematic | extracted core |
 | Model against transistors, code for 8 fC | at most 3 | 1 | LSB | ss_0c | 0 | 1 | met on the schematic | model and extracted core |
-| Model integral nonlinearity over 0 to 16 fC, stretch goal | at most 0.5 | 0.2616 | LSB | ss_70c | 0.14094 | 0.2616 | met on the schematic (stretch) | model |
+| Model integral nonlinearity over 0 to 16 fC, stretch goal | at most 0.5 | 0.26045 | LSB | ss_70c | 0.13779 | 0.26045 | met on the schematic (stretch) | model |
 | Failed checks of the self-checking logic testbench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates, Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | gates, Icarus |
 | Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | OpenROAD |
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.3891 | ns | tt | 0.3891 | 0.3891 | met | OpenROAD |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1293 | ns | tt | 0.1293 | 0.1293 | met | OpenROAD |
-| Movement of vref_sh while the shaper forms a 16 fC pulse, after its first 300 ns | at most 0.1 | 0.0030441 | mV | ss_0c | 0.0018414 | 0.0030441 | met on the schematic | extracted core |
-| Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | 0.20464 | LSB | tt | 0.20464 | 0.20464 | met on the schematic | extracted core |
-| Vds of the CSA's NMOS cascode above its Vdsat | at least 0 | 83.652 | mV | tt | 83.652 | 138.07 | met on the schematic | extracted core |
-| CSA loop gain at 1 MHz with 2 pF and 20 pF strips | at least 6 | 6.2332 | dB | ff_70c cdet=20p | 6.2332 | 18.179 | met on the schematic | extracted core |
-| Held amplitude for 8 fC against the line from 0 to 16 fC | at least -0.5, at most 0.5 | -0.29796 | LSB | ss_0c | -0.29796 | -0.13915 | met on the schematic | extracted core |
-| Tail of a 16 fC event at the hold instant of an event 10 us later, front end, over mismatch | at least -0.5, at most 0.5 | 0.89279 | LSB | ss_0c sample 7 | -0.3822 | 0.89279 | missed on the schematic | extracted core |
-| Tail of a 16 fC event at the hold instant of an event 20 us later, the stated minimum spacing, over mismatch | at least -0.5, at most 0.5 | -0.38492 | LSB | ss_0c sample 17 | -0.38492 | 0.37978 | met on the schematic | extracted core |
-| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage, the quieter front end | at most 550 | 576.33 | e | ff_70c | 491.65 | 576.33 | missed on the schematic | extracted core |
-| Held value of the 41st of 16 fC events 20 us apart with the strip's leakage, against the first, front end | at least -0.5, at most 0.5 | 0.26086 | LSB | ss_70c | 0.18789 | 0.26086 | met on the schematic | extracted core |
-| Shaper output at the hold instant of an event 20 us after 100 fC, front end | at least -0.5, at most 0.5 | -0.3688 | LSB | ss_0c | -0.3688 | 0.034193 | met on the schematic | extracted core |
+| Movement of vref_sh while the shaper forms a 16 fC pulse, after its first 300 ns | at most 0.1 | 0.0030401 | mV | ss_0c | 0.0018415 | 0.0030401 | met on the schematic | extracted core |
+| Tail of a 16 fC event at the next event's hold instant, 10 us later | at least -0.5, at most 0.5 | 0.20248 | LSB | tt | 0.20248 | 0.20248 | met on the schematic | extracted core |
+| Vds of the CSA's NMOS cascode above its Vdsat | at least 0 | 83.651 | mV | tt | 83.651 | 138.07 | met on the schematic | extracted core |
+| CSA loop gain at 1 MHz with 2 pF and 20 pF strips | at least 6 | 6.2331 | dB | ff_70c cdet=20p | 6.2331 | 18.179 | met on the schematic | extracted core |
+| Held amplitude for 8 fC against the line from 0 to 16 fC | at least -0.5, at most 0.5 | -0.29599 | LSB | ss_0c | -0.29599 | -0.13603 | met on the schematic | extracted core |
+| Tail of a 16 fC event at the hold instant of an event 10 us later, front end, over mismatch | at least -0.5, at most 0.5 | 0.98929 | LSB | ss_0c sample 10 | -0.61121 | 0.98929 | missed on the schematic | extracted core |
+| Tail of a 16 fC event at the hold instant of an event 20 us later, the stated minimum spacing, over mismatch | at least -0.5, at most 0.5 | -0.55129 | LSB | ss_0c sample 13 | -0.55129 | 0.42789 | missed on the schematic | extracted core |
+| Equivalent noise charge from .noise, 10 pF strip with 0.2 nA leakage, the quieter front end | at most 550 | 576.22 | e | ff_70c | 491.57 | 576.22 | missed on the schematic | extracted core |
+| Held value of the 41st of 16 fC events 20 us apart with the strip's leakage, against the first, front end | at least -0.5, at most 0.5 | 0.25947 | LSB | ss_70c | 0.18475 | 0.25947 | met on the schematic | extracted core |
+| Shaper output at the hold instant of an event 20 us after 100 fC, front end | at least -0.5, at most 0.5 | -0.36894 | LSB | ss_0c | -0.36894 | 0.033609 | met on the schematic | extracted core |
 | The model's code span for 16 fC above its 0 fC code | at least 150, at most 210 | 166 | codes | ff_70c | 166 | 173 | met on the schematic | model |
 | The model's overflow flag for 16 fC | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | model |
-| Model against transistors, hold node as the sink starts for 8 fC | at least -0.5, at most 0.5 | -0.20819 | LSB | ss_70c | -0.20819 | -0.096373 | met on the schematic | model and extracted core |
-| Model against transistors, hold node as the comparator falls after 8 fC | at least -0.3, at most 0.3 | -0.078173 | LSB | ss_0c | -0.078173 | -0.066533 | met on the schematic | model and extracted core |
-| Model against transistors, count from the sink's start to the comparator's fall for 8 fC | at least -1, at most 1 | -0.41075 | LSB | ss_70c | -0.41075 | -0.28225 | met on the schematic | model and extracted core |
+| Model against transistors, hold node as the sink starts for 8 fC | at least -0.5, at most 0.5 | -0.20739 | LSB | ss_70c | -0.20739 | -0.097186 | met on the schematic | model and extracted core |
+| Model against transistors, hold node as the comparator falls after 8 fC | at least -0.3, at most 0.3 | -0.075931 | LSB | ss_0c | -0.075931 | -0.070774 | met on the schematic | model and extracted core |
+| Model against transistors, count from the sink's start to the comparator's fall for 8 fC | at least -1, at most 1 | -0.41031 | LSB | ss_70c | -0.41031 | -0.2743 | met on the schematic | model and extracted core |
 | Least Vds above Vdsat over the run-down sink and the reference's stacks, hold node at 0.30 V | at least 20 | 22.589 | mV | ss_70c | 22.589 | 46.079 | met on the schematic | schematic |
 
 The drawn core on its own (signoff/achrun_core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Shaper peaking time with a 10 pF strip, drawn CSA, feedback and shaper | at least 0.7, at most 1.3 | 1.2004 | us | ss_70c | 0.82405 | 1.2004 | met |
+| Shaper peaking time with a 10 pF strip, drawn CSA, feedback and shaper | at least 0.7, at most 1.3 | 1.2006 | us | ss_70c | 0.82417 | 1.2006 | met |
 
 Areas (CELL.area_um2 of the drawn core's run, and the logic_flow bench of the channel's run):
 
