@@ -123,7 +123,7 @@ Results
 -------
 
 The table is spec/table.md of CI's whole ``signoff run signoff/achrun.toml`` on a clean clone of
-commit CIRUN, condensed, with a column for the netlist: "extracted core" means the drawn CSA,
+commit 85be796, condensed, with a column for the netlist: "extracted core" means the drawn CSA,
 feedback and shaper from their reduced extraction and the other blocks as schematics with
 estimated wire loads; "schematic" means no drawn block takes part; "model" means a figure of the
 Python error model, whose block parameters come from runs with the extracted core. signoff's

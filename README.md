@@ -31,7 +31,7 @@ runs, and doc/failures.rst the design failures met so far.
 ## Results
 
 The tables are spec/table.md of the two whole `signoff run`s that .ci/run made on a clean clone
-of commit CIRUN (build/signoff/achrun_core and build/signoff/achrun), with a column for the
+of commit 85be796 (build/signoff/achrun_core and build/signoff/achrun), with a column for the
 netlist added by doc/results_table.py. The commits after it change only documents and the
 wording of signoff/pending, and name that run. The drawn CSA, feedback and shaper are simulated
 from their reduced extraction in every bench that holds them; the other blocks are schematics
@@ -109,18 +109,18 @@ Areas (CELL.area_um2 of the drawn core's run, and the logic_flow bench of the ch
 | achrun_shaper | 51888 um^2 | 212 x 245 um |
 | achrun_ctrl, placed and routed | 14094 um^2 die, 6592 um^2 core, 2673 um^2 of cells | |
 
-On 8 cores here, with nothing else running, that CI run took 31.6 minutes of wall time and 104.8
-minutes of CPU (6249 s user, 42 s system), within the aim of about 30 minutes and under 200 on a
-slower machine. The channel's spec check took 1627 s and its planted faults 241 s; the drawn
-core's run, beside it, took under 3 minutes. The single run that sets the wall time is the power
-bench (the logic as kit transistors, 19 minutes of one core), which signoff starts 8.5 minutes
-in, after the runs of the rows before it. The runs' shares of the channel's spec check (their
-summed wall times, 105 minutes): transfer 32 minutes (four corners), convert8 21 (20 samples),
-power 19, model 8, pedestal 7 (40 samples), tail 5 (40 samples), train 4, peaking 3, spacing 2,
-logic_flow 1.5, the rest under 1.5 each. An earlier CI run, of commit bc2cb19, had taken 54.4
-minutes on another machine of 8 cores, where one transfer run took about 14 minutes; here the
-transfer bench at tt took 375 s on commit 784b037 and 372 s on commit 9d3d1b3, so the machine
-sets the difference and a slower one will take longer.
+On 8 cores here, with nothing else running, that CI run took 24.5 minutes of wall time and 85.8
+minutes of CPU (5095 s user, 55 s system), within the aim of about 30 minutes and under 200 on a
+slower machine. The channel's spec check took 1253 s and its planted faults 191 s; the drawn
+core's run, beside it, took under 2 minutes. The single run that sets the wall time is the power
+bench (the logic as kit transistors, 15 minutes of one core), which signoff starts 5.7 minutes
+into the spec check, after the runs of the rows before it. The runs' shares of the channel's
+spec check (their summed wall times, 78 minutes): transfer 22 minutes (four corners), convert8
+15.5 (20 samples), power 15, model 6.3, pedestal 4.5 (40 samples), tail 4.1 (40 samples), train
+2.8, peaking 2.2, spacing 1.9, logic_flow 1.2, the rest under 1 each. The run before it here, of
+commit 6d220c9, took 27.6 minutes, and one of commit a1b6bd5 31.6; one of commit bc2cb19 had
+taken 54.4 minutes on another machine of 8 cores, where one transfer run took about 14 minutes.
+The machine and its load set the difference, and a slower one will take longer.
 
 ## Use
 
