@@ -522,9 +522,9 @@ Wide drain line beside a gate line in the shaper
    0.3 um wide, 0.215 um from the pad and 0.24 um from the gate line.
 
 Mismatch samples moved by the redrawn tail array
-   The tie rows gave the tail array's units new row numbers, so Magic's netlist of the feedback
-   lists its devices in another order, and each of CI's fixed mismatch samples puts its draws on
-   other devices. CI's run of commit 6d220c9 then read the tail 20 us after a 16 fC event at
+   With the tie rows drawn, Magic's netlist of the feedback lists its devices in another order
+   (the tail array's units also took new row numbers in their names), so each of CI's fixed
+   mismatch samples puts its draws on other devices. CI's run of commit 6d220c9 then read the tail 20 us after a 16 fC event at
    -0.55 LSB in one sample of 40 (ss_0c sample 13; event_spacing_mismatch_20us, at least
    -0.5 LSB), where the former order had given -0.38 to 0.38 LSB, and the 10 us row's worst
    sample went from 0.89 to 0.99 LSB. make crossings on the same commit read -0.54 LSB in one
