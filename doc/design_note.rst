@@ -446,11 +446,11 @@ transfer deck converts 0 fC on a lone trigger first, then 2, 4, 8 and 16 fC 10 u
 rising order; 10 us is shorter than the minimum event spacing, and the tail of the 8 fC event
 adds at most about half a step to the 16 fC code.
 
-The power deck runs the logic as kit transistors over one 16 fC cycle, 7.3 us, and is the
-longest single run of CI: 15 minutes of one core in CI's run of commit 85be796 here, 19 in that of
-commit a1b6bd5, and 26 to 31 minutes on the slower machine of earlier runs. Its time is set by the logic's clock
-edges, at about 2,300 time points per microsecond: neither the truncation-error factor, nor the
-trapezoidal method, nor a looser tolerance, nor a larger largest step, nor the KLU solver
+The power deck runs the logic as kit transistors over one 16 fC cycle, 7.3 us, and is the longest
+single run of CI: 15 minutes of one core in CI's run of commit 85be796 here, 19 in that of commit
+a1b6bd5, and 26 to 31 minutes on the slower machine of earlier runs. Its time is set by the logic's
+clock edges, at about 2,300 time points per microsecond: neither the truncation-error factor, nor
+the trapezoidal method, nor a looser tolerance, nor a larger largest step, nor the KLU solver
 shortened it by more than 5% in trial runs (the whole cycle for the truncation-error factor and
 the largest step, 1.2 us for the others). In CI's run signoff starts the runs in the order of
 the rows, and the power row comes after the transfer, pedestal and convert8 rows, so the power

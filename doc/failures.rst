@@ -522,15 +522,15 @@ Wide drain line beside a gate line in the shaper
    0.3 um wide, 0.215 um from the pad and 0.24 um from the gate line.
 
 Mismatch samples moved by the redrawn tail array
-   With the tie rows drawn, Magic's netlist of the feedback lists its devices in another order
-   (the tail array's units also took new row numbers in their names), so each of CI's fixed
-   mismatch samples puts its draws on other devices. CI's run of commit 6d220c9 then read the tail 20 us after a 16 fC event at
-   -0.55 LSB in one sample of 40 (ss_0c sample 13; event_spacing_mismatch_20us, at least
-   -0.5 LSB), where the former order had given -0.38 to 0.38 LSB, and the 10 us row's worst
-   sample went from 0.89 to 0.99 LSB. make crossings on the same commit read -0.54 LSB in one
-   sample of 20 at ss, 1.32 V, 0 C. A tail run of 20 samples at ss_0c, on the new extraction with
-   its devices put back in the former order, read -0.39 to 0.38 LSB, so the tie rows themselves
-   move the figure by under 0.01 LSB, and the misses are draws of the same spread that the
-   former order had not made. No change to the design has been tried for them yet; both are
-   listed in signoff/pending with their figures. That tail run and the script that reordered the
-   netlist were made while mending the layout and are not kept in the project.
+   With the tie rows drawn, Magic's netlist of the feedback lists its devices in another order (the
+   tail array's units also took new row numbers in their names), so each of CI's fixed mismatch
+   samples puts its draws on other devices. CI's run of commit 6d220c9 then read the tail 20 us
+   after a 16 fC event at -0.55 LSB in one sample of 40 (ss_0c sample 13;
+   event_spacing_mismatch_20us, at least -0.5 LSB), where the former order had given -0.38 to 0.38
+   LSB, and the 10 us row's worst sample went from 0.89 to 0.99 LSB. make crossings on the same
+   commit read -0.54 LSB in one sample of 20 at ss, 1.32 V, 0 C. A tail run of 20 samples at ss_0c,
+   on the new extraction with its devices put back in the former order, read -0.39 to 0.38 LSB, so
+   the tie rows themselves move the figure by under 0.01 LSB, and the misses are draws of the same
+   spread that the former order had not made. No change to the design has been tried for them yet;
+   both are listed in signoff/pending with their figures. That tail run and the script that
+   reordered the netlist were made while mending the layout and are not kept in the project.
